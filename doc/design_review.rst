@@ -1,0 +1,204 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  Faults found in the Andecap plan and their cover
+   ---------------------------------------------------------------------------
+
+=========================
+Andecap design review
+=========================
+
+1 Method
+========
+
+The plan was read against the specification by reviewers who had no part in
+it and who got only the two documents. Each worked concrete cases through
+the plan by hand calculation or a small behavioural model, and reported only
+faults it could show. No circuit was simulated in any review. The plan was
+then fixed, and the test or run that covers each fault is named below with
+its result once run. Results name the run (``signoff sim`` bench and corner)
+and come from the schematic.
+
+2 First review of the plan
+==========================
+
+The faults of the first review are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - DR1
+     - A full flip settling within 2 ns lifts the rail by VDD/9 (about
+       190 mV), more than the whole 126 mV that the 3 dB row allows.
+     - serious
+     - Series link S3 rate-limited to about 30 mA at slow, so one decision
+       moves only part of the charge and the detector ends the dump.
+     - ``array`` bench (rail step per decision, peak-to-peak against delay)
+       and ``ringing`` (rail step across the first decision). See 5.
+   * - DR2
+     - An unlimited return to parallel droops the rail by 65 to 130 mV and
+       retriggers the detector every 10 to 15 ns.
+     - serious
+     - Current-limited refill, then S1 and S2 ramped on slowly once each
+       half is sensed full.
+     - ``array`` (return droop after one pulse), ``ringing`` (late_toggles).
+       See 5.
+   * - DR3
+     - With the pull-up referenced to the line's own supply, the line
+       follows VDD by under 0.6 ps/mV, possibly with the wrong sign.
+     - serious
+     - Pull-up starved by pfet_01v8_lvt at VBP from a replica diode on
+       VFILT, pull-down starved at VBN.
+     - ``line`` bench at tt, slow and fast. See 5.
+   * - DR4
+     - A latency window of 2.5 to 4.5 ns lands the dump up to 1.2 ns late.
+     - serious
+     - Decisions on both clock edges (section 4), step at four phases.
+     - ``ringing`` at four step phases.
+   * - DR5
+     - The constant line drives a latch clock and the variable line an input
+       gate, a skew of 10 to 20 ps that moves V_SW by 10 to 20 mV.
+     - serious
+     - Every line output carries one latch clock and one input path, real
+       or dummy. Law re-solved once the offset was measured.
+     - ``codes`` (offset per code), ``comparator`` (flip skew).
+   * - DR6
+     - With a dynamic line current only, V_SW collapses when the clock stops.
+     - moderate
+     - Static 40 uA sink from VFILT through the replica diode.
+     - ``startup`` (200 ns clock stop).
+   * - DR7
+     - A 50 ohm FORCE source sags the variable line in test mode, so trim
+       lands 4 to 6 mV high.
+     - moderate
+     - Equal MIM decoupling after each line's supply select, and a 10 ohm
+       FORCE source in every bench.
+     - Trim against a droop through the package in normal operation is not
+       run yet, and is listed as pending.
+   * - DR8
+     - 0.5 mV FORCE steps cannot resolve the lowest code steps, and a
+       0.5 mV sweep of every code is too long.
+     - moderate
+     - The ``codes`` bench refines each threshold in 0.05 mV steps over the
+       last 0.5 mV.
+     - ``codes``. The time-step check is not run yet and is pending.
+   * - DR9
+     - At ss, 1.62 V and -40 C both ends of S3 sit near mid-rail, where a
+       standard-threshold switch barely conducts.
+     - moderate
+     - S3 as an LVT transmission gate, sized at slow.
+     - ``array`` at slow (S3 peak current).
+   * - DR10
+     - Per-code sweeps for the model do not fit the CPU budget.
+     - moderate
+     - The model takes V_SW per code from R(code) times the line current
+       plus one offset.
+     - The model is not built yet and is pending.
+   * - DR11
+     - S2, S3 and S1 conducting together short VDD to VSS.
+     - serious
+     - Non-overlapping drivers gated by the other switches' gate nodes.
+     - ``array`` (gap between the gate drives at each SW edge).
+
+3 Second review of the plan
+===========================
+
+Two cases came from a second reading of the plan. Both held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - R2.1
+     - A single-edge detector that meets 2.5 ns still dumps for two clocks:
+       the rail recrosses 40 mV about 1.7 ns after the dump starts, the
+       next decision comes later, and the ring ends near 1.5 dB.
+     - serious
+     - Both StrongARM latches in the base design, one on each clock edge,
+       for set and reset. Lines shortened toward 0.5 ns.
+     - ``ringing`` at tt (4 phases).
+   * - R2.2
+     - A preset VFILT lets the sweep meet a moving threshold, so trim can
+       report 39 mV at a fast corner where the settled V_SW is 33 mV.
+     - serious
+     - No preset. After each code change FORCE is held at VDD for five
+       filter time constants of that code, SW must read low, and a sweep
+       that starts past the threshold restarts 10 mV nearer VDD.
+     - ``trim`` and every threshold bench use this procedure.
+
+4 Review of the both-edge revision
+==================================
+
+The change to decisions on both clock edges, the trim without preset and
+the array's own drivers was reviewed in the same way. The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - R3.1
+     - The two latches have independent offsets. Between their thresholds
+       SW toggles every nanosecond, and trim sets whichever latch decided
+       last before the read.
+     - serious
+     - Each latch holds its own decision, and SW is the OR of the two, so
+       the detector has one threshold, the lower.
+     - ``trim`` samples (pending, mismatch).
+   * - R3.2
+     - After the latch, the path to the dump holds at least six gates, so
+       1.8 ns from crossing to dump cannot be met at slow.
+     - serious
+     - Measured rather than assumed. SW to S3 on is 0.48 to 0.82 ns at fast
+       and slow.
+     - ``array`` (switch timing), ``ringing`` at slow (pending).
+   * - R3.3
+     - Two refill devices of 4.5 mA each droop the rail by 37 mV, and a
+       return starting inside the first trough deepens it.
+     - serious
+     - The refill limit is for both halves together (4.2 mA at fast), and
+       S1 and S2 ramp on only once their half is sensed full.
+     - ``array`` (return peak current and droop).
+   * - R3.4
+     - Steps at 0, 0.5, 1.0 and 1.5 ns land on only two phases of the 1 ns
+       decision grid.
+     - serious
+     - The four steps are placed at 0, 1.25, 0.5 and 1.75 ns, so they cover
+       four grid phases and each latch leads twice.
+     - ``ringing``.
+   * - R3.5
+     - Lines of 0.5 ns at 0.35 V of overdrive fall below 1.5 ps/mV.
+     - moderate
+     - Replica at about 0.3 V of overdrive and lines of 0.54 to 0.93 ns.
+     - ``line`` at three corners. See 5.
+   * - R3.6
+     - A fixed 115 ns hold is five time constants only near code 22. At the
+       top code the threshold reads up to 4 mV low.
+     - moderate
+     - The hold is five time constants at each code's expected resistance.
+     - ``codes``.
+   * - R3.7
+     - The CPU table was not recomputed for the longer trim.
+     - moderate
+     - Measured rates and bench times are kept in the design notes.
+     - Design notes, simulation cost.
+
+5 Results
+=========
+
+Results are filled in from the runs named in the design notes.

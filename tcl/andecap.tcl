@@ -1,0 +1,9 @@
+# ----------------------------------------------------------------------------
+# andecap.tcl  Loads the measurement and trim code
+# ----------------------------------------------------------------------------
+
+set here [file dirname [file normalize [info script]]]
+foreach file {ngspice ring threshold trim macro sweep} {
+    source [file join $here $file.tcl]
+}
+unset here file

@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# macro.tcl  Andecap decks on the supply bench network
+# ----------------------------------------------------------------------------
+
+namespace eval macro {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Bench network
+    variable package_r   0.82
+    variable package_l   10n
+    variable other_c     400p
+    variable step_ma     30
+    variable step_edge   1n
+    variable clock_t     2e-9
+    variable clock_edge  100p
+    variable clock_r     200
+    variable force_r     10
+    variable pin_r       1k
+    variable ibias       10u
+}
+
+# ----------------------------------------------------------------------------
+# Sign-off environment
+# ----------------------------------------------------------------------------
+
+proc macro::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "macro: $name is not set (run under signoff)"
+    }
+    return $::env($name)
+}
+
+proc macro::setup {} {
+    variable header  [env SIGNOFF_HEADER]
+    variable netlist [env SIGNOFF_NETLIST]
+    variable dir     [env SIGNOFF_DIR]
+    variable vdd     [env SIGNOFF_VDD]
+    variable temp    [env SIGNOFF_TEMP]
+    variable corner  [env SIGNOFF_CORNER]
+    foreach file [list $header $netlist] {
+        if {![file readable $file]} {
+            error "macro: cannot read $file"
+        }
+    }
+    ngspice::number "SIGNOFF_VDD" $vdd
+    ngspice::number "SIGNOFF_TEMP" $temp
+}
+
+# ----------------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------------
+
+proc macro::include_lines {temp} {
+    variable root
+    variable header
+    variable netlist
+    set lines [list ".include $header" ".include $netlist"]
+    foreach cell {andecap_detector andecap} {
+        lappend lines ".include [file join $root cells $cell.spice]"
+    }
+
+    # The trim procedure fixes its own temperature.
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+    return [join $lines \n]
+}
+
+# Package, other on-chip capacitance and load step. With t_step empty
+# the load stays off. A ripple of {amplitude frequency delay} rides on the
+# regulator.
+proc macro::supply {t_step {ripple ""}} {
+    variable package_r
+    variable package_l
+    variable other_c
+    variable step_ma
+    variable step_edge
+    set lines {}
+    if {$ripple eq ""} {
+        lappend lines "VREG  REG  0 {vdd}"
+    } else {
+        lassign $ripple amplitude frequency delay
+        lappend lines "VREG  REG  0 SIN({vdd} $amplitude $frequency $delay)"
+    }
+    lappend lines "RPKG  REG  PK $package_r"
+    lappend lines "LPKG  PK   VDD $package_l"
+    lappend lines "CSOC  VDD  0 $other_c"
+    if {$t_step ne ""} {
+        set t_top [expr {$t_step + [value $step_edge]}]
+        lappend lines "ILOAD VDD  0 PWL(0 0 $t_step 0 $t_top ${step_ma}m)"
+    }
+    return [join $lines \n]
+}
+
+# Clock, bias, code, test and force pins through source impedances
+proc macro::pins {code test force_pwl} {
+    variable clock_t
+    variable clock_edge
+    variable clock_r
+    variable force_r
+    variable pin_r
+    variable ibias
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "macro: bad code \"$code\""
+    }
+    if {$test ni {0 1}} {
+        error "macro: bad test level \"$test\""
+    }
+    set high [expr {[value $clock_t] / 2 - [value $clock_edge]}]
+
+    set lines {}
+    lappend lines "VCLK  CLKS 0 PULSE(0 {vdd} 0 $clock_edge $clock_edge $high $clock_t)"
+    lappend lines "RCLK  CLKS CLK $clock_r"
+    lappend lines "IBIAS REG  IBIAS $ibias"
+    lappend lines "CBIAS IBIAS 0 0.5p"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1}]
+        lappend lines "VCODE$bit C${bit}S 0 {$level*vdd}"
+        lappend lines "RCODE$bit C${bit}S CODE$bit $pin_r"
+    }
+    lappend lines "VTEST TESTS 0 {$test*vdd}"
+    lappend lines "RTEST TESTS TEST $pin_r"
+    if {$force_pwl eq ""} {
+        lappend lines "VFORCE FORCES 0 {vdd}"
+    } else {
+        lappend lines "VFORCE FORCES 0 PWL($force_pwl)"
+    }
+    lappend lines "RFORCE FORCES FORCE $force_r"
+    lappend lines "CSW   SW 0 20f"
+    lappend lines "XMAC  VDD 0 CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW andecap"
+
+    # The operating point is found with the clock still, where both hold
+    # latches could start in the dump state and the run would begin with a
+    # refill of the array. Both are started clear, as after a long idle.
+    lappend lines ".ic v(xmac.xdet.xcomp.hold_a)={vdd} v(xmac.xdet.xcomp.hold_b)={vdd}"
+    return [join $lines \n]
+}
+
+# Two 100 pF MIM halves wired straight across the rail
+proc macro::passive {} {
+    set lines {}
+    foreach half {1 2} {
+        foreach part {1 2 3 4} {
+            lappend lines "XCP$half$part VDD 0 sky130_fd_pr__cap_mim_m3_1 w=111.8 l=111.8"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc macro::value {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp {^([-+0-9.eE]+)([fpnumk]?)$} $text -> number suffix]} {
+        if {$suffix eq ""} {
+            return [expr {double($number)}]
+        }
+        return [expr {$number * [dict get $scale $suffix]}]
+    }
+    error "macro: bad value \"$text\""
+}
+
+# ----------------------------------------------------------------------------
+# Whole deck
+# ----------------------------------------------------------------------------
+
+# circuit is the body between the includes and .control; control holds the
+# commands after the transient.
+proc macro::deck {title temp circuit t_stop t_max saves control} {
+    set deck "* $title\n"
+    append deck [include_lines $temp] \n\n
+    append deck $circuit \n\n
+    append deck ".control\n"
+    append deck "set num_threads=1\n"
+    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck "save [join $saves]\n"
+    append deck "tran 2p $t_stop 0 $t_max\n"
+    append deck $control \n
+    append deck ".endc\n.end\n"
+    return $deck
+}
+
+# ----------------------------------------------------------------------------
+# Bench entry
+# ----------------------------------------------------------------------------
+
+# Runs a bench body at global level. Any error ends the bench with a
+# non-zero exit, so that a failed simulation never prints a figure.
+proc macro::main {body} {
+    if {[catch {
+        setup
+        uplevel #0 $body
+    } message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
+
+proc macro::figure {name value {format %.3f}} {
+    ngspice::number $name $value
+    puts "$name = [format $format $value]"
+}

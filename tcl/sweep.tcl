@@ -1,0 +1,133 @@
+# ----------------------------------------------------------------------------
+# sweep.tcl  V_SW of the macro by a FORCE sweep in test mode
+# ----------------------------------------------------------------------------
+
+namespace eval sweep {
+    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio)
+    variable law_top_mv   78.0
+    variable law_ratio    0.106
+    variable filter_c     40e-12
+    variable line_current 69e-6
+
+    variable step_hold    4e-9
+    variable step_edge    0.1e-9
+    variable guard        0.2e-9
+    variable steps        40
+    variable restarts     4
+}
+
+proc sweep::expected_mv {code} {
+    variable law_top_mv
+    variable law_ratio
+    return [expr {$law_top_mv / (1.0 + (31 - $code) * $law_ratio)}]
+}
+
+# Five filter time constants at the expected resistance, and never less
+# than 60 ns so that the bias and the latch have settled
+proc sweep::hold_time {code} {
+    variable filter_c
+    variable line_current
+    set tau [expr {[expected_mv $code] * 1e-3 / $line_current * $filter_c}]
+    return [expr {max(5 * $tau, 60e-9)}]
+}
+
+# ----------------------------------------------------------------------------
+# One sweep: FORCE held at VDD, then stepped down
+# ----------------------------------------------------------------------------
+
+proc sweep::once {tag code temp start_mv step_mv count} {
+    variable step_hold
+    variable step_edge
+    variable guard
+    set vdd $macro::vdd
+
+    set hold    [hold_time $code]
+    set stop_mv [expr {$start_mv + ($count - 1) * $step_mv}]
+    set offsets [trim::force_steps $vdd $start_mv $stop_mv $step_mv]
+    set pwl     [trim::force_pwl $vdd $hold $offsets $step_hold $step_edge]
+    set times   [trim::sample_times $hold [llength $offsets] $step_hold $guard]
+    set t_stop  [expr {$hold + [llength $offsets] * $step_hold}]
+
+    # Reads
+    set control "meas tran sw_hold find v(sw) at=[expr {$hold - $guard}]\n"
+    append control "meas tran vfilt_drop find v(xmac.xdet.vfilt) at=[expr {$hold - $guard}]\n"
+    # SW is read as a tester's sticky capture: high if it was high at any
+    # time in the step. A dump in test mode lifts the rail, so SW can fall
+    # again before the step ends.
+    set index 0
+    foreach time $times {
+        set from [expr {$time + $guard - $step_hold + $step_edge}]
+        append control "meas tran sw$index max v(sw) from=$from to=$time\n"
+        incr index
+    }
+    append control "meas tran vdd_hold find v(vdd) at=[expr {$hold - $guard}]\n"
+
+    set circuit [macro::supply ""]\n[macro::pins $code 1 [join $pwl]]
+    set deck [macro::deck "andecap FORCE sweep, code $code" $temp $circuit \
+        $t_stop 0.1n {v(sw) v(vdd) v(xmac.xdet.vfilt)} $control]
+    set results [ngspice::run [file join $macro::dir $tag] sweep $deck]
+
+    set levels {}
+    for {set index 0} {$index < [llength $offsets]} {incr index} {
+        lappend levels [result $results sw$index]
+    }
+    set sw_hold [result $results sw_hold]
+    set drop_mv [expr {1000.0 * ([result $results vdd_hold] - [result $results vfilt_drop])}]
+    return [dict create offsets $offsets levels $levels sw_hold $sw_hold \
+        vfilt_drop_mv $drop_mv]
+}
+
+proc sweep::result {results name} {
+    if {![dict exists $results $name]} {
+        error "sweep: ngspice printed no $name"
+    }
+    return [dict get $results $name]
+}
+
+# ----------------------------------------------------------------------------
+# Threshold at one code
+# ----------------------------------------------------------------------------
+
+# The sweep starts 10 mV short of the expected threshold. SW must read low
+# after the hold. A sweep that begins past the threshold restarts 10 mV
+# nearer VDD, and one that ends below it continues from its end.
+proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
+    variable steps
+    variable restarts
+    if {$count eq ""} {
+        set count $steps
+    }
+    set level [expr {$macro::vdd / 2.0}]
+    if {$start_mv eq ""} {
+        set start_mv [expr {max(0.0, round(2 * ([expected_mv $code] - 10.0)) / 2.0)}]
+    }
+
+    for {set attempt 0} {$attempt <= $restarts} {incr attempt} {
+        set record [once $tag-$attempt $code $temp $start_mv $step_mv $count]
+        if {[dict get $record sw_hold] > $level} {
+            error "sweep: SW high with FORCE at VDD, code $code"
+        }
+        set offsets [dict get $record offsets]
+        set levels  [dict get $record levels]
+        if {[lindex $levels 0] > $level} {
+            if {$start_mv <= 0} {
+                error "sweep: SW high at the first step from VDD, code $code"
+            }
+            set start_mv [expr {max(0.0, $start_mv - 10.0)}]
+            continue
+        }
+        if {[lindex $levels end] < $level} {
+            set start_mv [lindex $offsets end]
+            continue
+        }
+        dict set record vsw_mv [threshold::vsw $offsets $levels $level]
+        return $record
+    }
+    error "sweep: no threshold at code $code after $restarts restarts"
+}
+
+# Trim probe: V_SW at one code
+proc sweep::probe {temp code} {
+    set record [threshold code$code $code $temp]
+    return [dict get $record vsw_mv]
+}
