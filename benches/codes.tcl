@@ -8,10 +8,10 @@ macro::main {
     set values {}
     for {set code 0} {$code <= 31} {incr code} {
 
-        # Coarse sweep, then 0.05 mV steps over the last 0.5 mV
+        # Coarse sweep, then 0.05 mV steps from 1 mV short of its result
         set coarse [sweep::threshold coarse$code $code ""]
-        set start  [expr {[dict get $coarse vsw_mv] - 0.55}]
-        set fine   [sweep::threshold fine$code $code "" 0.05 $start 12]
+        set start  [expr {max(0.0, [dict get $coarse vsw_mv] - 1.0)}]
+        set fine   [sweep::threshold fine$code $code "" 0.05 $start 30]
         set vsw    [dict get $fine vsw_mv]
         lappend values $vsw
 

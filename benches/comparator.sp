@@ -29,6 +29,9 @@ XCMP  CKP CKN INP INN SW SWB VDDC 0 andecap_comparator
 CSW   SW   0 30f
 CSWB  SWB  0 20f
 
+* Hold latches clear at the operating point
+.ic v(xcmp.hold_a)={vdd} v(xcmp.hold_b)={vdd}
+
 * ----------------------------------------------------------------------------
 * Decision of each latch against skew, then delay and current
 * ----------------------------------------------------------------------------
@@ -62,7 +65,7 @@ echo "flip_b_ps = $flip_b"
 alterparam skew = 20
 reset
 tran 1p 6n 0 20p
-meas tran delay_set trig v(ckp) val=$half rise=1 targ v(sw) val=$half rise=1
+meas tran delay_set trig v(ckp) val=$half rise=1 td=1.9n targ v(sw) val=$half rise=1 td=1.9n
 let delay_set_ps = delay_set * 1e12
 echo "delay_set_ps = $&delay_set_ps"
 

@@ -9,13 +9,13 @@ set target_mv 15.0
 set duration  300e-9
 
 # Peak deviation of the rail from its mean over the last 100 ns
-proc ripple_run {tag circuit t_stop} {
+proc ripple_run {tag circuit t_stop vectors} {
     set from [expr {$t_stop - 100e-9}]
     set control "meas tran top max v(vdd) from=$from to=$t_stop\n"
     append control "meas tran bottom min v(vdd) from=$from to=$t_stop\n"
     append control "meas tran mean avg v(vdd) from=$from to=$t_stop\n"
-    append control "wrdata [file join $macro::dir $tag wave.txt] v(sw)"
-    set deck [macro::deck "ripple, $tag" "" $circuit $t_stop 0.1n {v(vdd) v(sw)} $control]
+    append control "wrdata [file join $macro::dir $tag wave.txt] [join $vectors]"
+    set deck [macro::deck "ripple, $tag" "" $circuit $t_stop 0.1n $vectors $control]
     set results [ngspice::run [file join $macro::dir $tag] ripple $deck]
     set peak [expr {max([dict get $results top] - [dict get $results mean],
                         [dict get $results mean] - [dict get $results bottom])}]
@@ -30,7 +30,7 @@ macro::main {
     # Regulator amplitude for 15 mV at the rail, from the passive array
     set probe_mv 1.0
     set circuit "[macro::supply {} [list ${probe_mv}m $frequency 0]]\n[macro::passive]"
-    set gain [expr {[lindex [ripple_run passive $circuit $duration] 0] / $probe_mv}]
+    set gain [expr {[lindex [ripple_run passive $circuit $duration {v(vdd)}] 0] / $probe_mv}]
     set amplitude_mv [expr {$target_mv / $gain}]
     puts [format "rail gain %.2f, regulator amplitude %.3f mV" $gain $amplitude_mv]
 
@@ -38,8 +38,8 @@ macro::main {
     set settle [expr {ceil([sweep::hold_time $code] / 2e-9) * 2e-9}]
     set t_stop [expr {$settle + $duration}]
     set circuit "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
-    lassign [ripple_run active $circuit $t_stop] rail_mv data
-    set wave [ngspice::read_wrdata $data 2]
+    lassign [ripple_run active $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
+    set wave [ngspice::read_wrdata $data 3]
     set toggles [ring::toggles [dict get $wave time] [dict get $wave v(sw)] \
         $settle $t_stop [expr {$macro::vdd / 2.0}]]
 

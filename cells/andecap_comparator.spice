@@ -5,99 +5,70 @@
 .subckt andecap_comparator CKP CKN INP INN SW SWB VDD VSS
 
 * ----------------------------------------------------------------------------
-* Input delay
-* ----------------------------------------------------------------------------
-
-* A StrongARM settles its decision some tens of ps after its clock edge, so
-* it would take a variable edge that arrives that much late as early. The
-* variable line is delayed by two gates to cancel that aperture.
-XIP1  INPB      INP       VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XIN1  INPB      INP       VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XIP2  INPD      INPB      VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XIN2  INPD      INPB      VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XIP3  INNB      INN       VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XIN3  INNB      INN       VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XIP4  INND      INNB      VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XIN4  INND      INNB      VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-
-* ----------------------------------------------------------------------------
 * Latch A, rising CLK edge
 * ----------------------------------------------------------------------------
 
-* INP already high at the CKP edge means the variable line is faster, so
-* that side pulls RESET_A_N low.
+* StrongARM with its tail split between the constant edge (CKP) and the
+* variable edge (INP), so the latch arbitrates which one rose first. INP
+* first pulls RESET_A_N low, CKP first pulls SET_A_N low. A tail clocked by
+* CKP alone samples INP against INN some 70 ps late at tt, because the late
+* crossing of the inputs overturns the decision until it has regenerated.
+* The split cell is mirror-symmetric, so both pins carry equal loads and the
+* systematic offset stays within a few ps. Drain precharge clears the
+* internal nodes between decisions, so no decision carries over.
 
-* Tail
-XATL  TAIL_A    CKP       VSS    VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* Split tail
+XATS  TAIL_A    CKP       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XATR  TAIL_A    INP       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Input pair, long for matching
-XAIR  DRAIN_AR  INPD      TAIL_A VSS sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XAIS  DRAIN_AS  INND      TAIL_A VSS sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XAIS  DRAIN_AS  CKP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XAIR  DRAIN_AR  INP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Regenerative pair
-XANR  RESET_A_N SET_A_N   DRAIN_AR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XANS  SET_A_N   RESET_A_N DRAIN_AS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAPR  RESET_A_N SET_A_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAPS  SET_A_N   RESET_A_N VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XANS  SET_A_N   RESET_A_N DRAIN_AS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XANR  RESET_A_N SET_A_N   DRAIN_AR  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XAPS  SET_A_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
-* Precharge, minimum
-XAQR  RESET_A_N CKP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAQS  SET_A_N   CKP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XAQDR DRAIN_AR  CKP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-XAQDS DRAIN_AS  CKP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+* Precharge, cross-gated. Each output is held by the other side's edge, so
+* no output can fall while one pin of the pair is still high after the
+* falling edges. The previous decision is released about 15 ps before the
+* next one reaches SW, at tt and at slow.
+XAQS  SET_A_N   INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+
+* Drain precharge, so that no decision leaves charge for the next
+XADS  DRAIN_AS  INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XADR  DRAIN_AR  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Latch B, falling CLK edge
 * ----------------------------------------------------------------------------
 
-* Same cell with the inputs swapped, so INN already high at the CKN edge
-* resets.
+* Same cell on the complementary outputs (CKN against INN)
 
-* Tail
-XBTL  TAIL_B    CKN       VSS    VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+* Split tail
+XBTS  TAIL_B    CKN       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+XBTR  TAIL_B    INN       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Input pair, long for matching
-XBIR  DRAIN_BR  INND      TAIL_B VSS sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
-XBIS  DRAIN_BS  INPD      TAIL_B VSS sky130_fd_pr__nfet_01v8 w=2   l=0.3  ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBIS  DRAIN_BS  CKN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XBIR  DRAIN_BR  INN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * Regenerative pair
-XBNR  RESET_B_N SET_B_N   DRAIN_BR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBNS  SET_B_N   RESET_B_N DRAIN_BS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBPR  RESET_B_N SET_B_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBPS  SET_B_N   RESET_B_N VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XBNS  SET_B_N   RESET_B_N DRAIN_BS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XBNR  RESET_B_N SET_B_N   DRAIN_BR  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XBPS  SET_B_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XBPR  RESET_B_N SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
-* Precharge, minimum
-XBQR  RESET_B_N CKN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBQS  SET_B_N   CKN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XBQDR DRAIN_BR  CKN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-XBQDS DRAIN_BS  CKN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+* Precharge, cross-gated
+XBQS  SET_B_N   INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+XBQR  RESET_B_N CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
-* ----------------------------------------------------------------------------
-* Dummy loads
-* ----------------------------------------------------------------------------
-
-* Every line output sees one latch clock and one delay inverter, so the
-* constant and variable lines stay matched. Dummies have drain and source tied.
-
-* Delay inverter input on CKP and CKN
-XDCP1 VDD       CKP       VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XDCP2 VSS       CKP       VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XDCN1 VDD       CKN       VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XDCN2 VSS       CKN       VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-
-* Latch clock on INP, copies of tail and precharge
-XDPT  VSS       INP       VSS    VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XDPQ1 VDD       INP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDPQ2 VDD       INP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDPQ3 VDD       INP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-XDPQ4 VDD       INP       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-
-* Latch clock on INN
-XDNT  VSS       INN       VSS    VSS sky130_fd_pr__nfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XDNQ1 VDD       INN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDNQ2 VDD       INN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XDNQ3 VDD       INN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
-XDNQ4 VDD       INN       VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+* Drain precharge
+XBDS  DRAIN_BS  INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XBDR  DRAIN_BR  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Hold latches
@@ -146,8 +117,6 @@ CWCKP  CKP       VSS 3f
 CWCKN  CKN       VSS 3f
 CWINP  INP       VSS 3f
 CWINN  INN       VSS 3f
-CWINPD INPD      VSS 2f
-CWINND INND      VSS 2f
 CWRA   RESET_A_N VSS 1.5f
 CWSA   SET_A_N   VSS 1.5f
 CWRB   RESET_B_N VSS 1.5f

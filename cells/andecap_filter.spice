@@ -9,16 +9,18 @@
 * ----------------------------------------------------------------------------
 
 * Triode PMOS segments, all at one length so that conductance scales with
-* width. A 1 on a code bit turns its segment off.
-XRB   VFILT VSS   VDD VDD sky130_fd_pr__pfet_01v8 w=16.4  l=1 ad=4.76 as=4.76 pd=33.38 ps=33.38
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.74  l=1 ad=0.50 as=0.50 pd=4.06  ps=4.06
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.48  l=1 ad=1.01 as=1.01 pd=7.54  ps=7.54
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.96  l=1 ad=2.02 as=2.02 pd=14.50 ps=14.50
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=13.92 l=1 ad=4.04 as=4.04 pd=28.42 ps=28.42
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=27.84 l=1 ad=8.07 as=8.07 pd=56.26 ps=56.26
+* width. A 1 on a code bit turns its segment off. The unit is a tenth of
+* the base, so the top step stays under 8 mV, and the base is set for
+* 85 mV of I*R at code 31 against the detector's offset of about -9 mV.
+XRB   VFILT VSS   VDD VDD sky130_fd_pr__pfet_01v8 w=15.14 l=1 ad=4.39 as=4.39 pd=30.86 ps=30.86
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.51  l=1 ad=0.44 as=0.44 pd=3.60 ps=3.60
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.03  l=1 ad=0.88 as=0.88 pd=6.64 ps=6.64
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.06  l=1 ad=1.76 as=1.76 pd=12.70 ps=12.70
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=12.11 l=1 ad=3.51 as=3.51 pd=24.80 ps=24.80
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=24.22 l=1 ad=7.02 as=7.02 pd=49.02 ps=49.02
 
 * Hysteresis segment, on while SW is asserted
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.74  l=1 ad=0.50 as=0.50 pd=4.06  ps=4.06
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.51  l=1 ad=0.44 as=0.44 pd=3.60 ps=3.60
 
 * ----------------------------------------------------------------------------
 * Filter capacitor

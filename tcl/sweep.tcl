@@ -3,9 +3,10 @@
 # ----------------------------------------------------------------------------
 
 namespace eval sweep {
-    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio)
-    variable law_top_mv   78.0
-    variable law_ratio    0.106
+    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset
+    variable law_top_mv    85.0
+    variable law_ratio     0.100
+    variable law_offset_mv -9.0
     variable filter_c     40e-12
     variable line_current 69e-6
 
@@ -16,10 +17,16 @@ namespace eval sweep {
     variable restarts     4
 }
 
-proc sweep::expected_mv {code} {
+# Filter drop I*R alone
+proc sweep::drop_mv {code} {
     variable law_top_mv
     variable law_ratio
     return [expr {$law_top_mv / (1.0 + (31 - $code) * $law_ratio)}]
+}
+
+proc sweep::expected_mv {code} {
+    variable law_offset_mv
+    return [expr {[drop_mv $code] + $law_offset_mv}]
 }
 
 # Five filter time constants at the expected resistance, and never less
@@ -27,7 +34,7 @@ proc sweep::expected_mv {code} {
 proc sweep::hold_time {code} {
     variable filter_c
     variable line_current
-    set tau [expr {[expected_mv $code] * 1e-3 / $line_current * $filter_c}]
+    set tau [expr {[drop_mv $code] * 1e-3 / $line_current * $filter_c}]
     return [expr {max(5 * $tau, 60e-9)}]
 }
 
@@ -89,8 +96,9 @@ proc sweep::result {results name} {
 # ----------------------------------------------------------------------------
 
 # The sweep starts 10 mV short of the expected threshold. SW must read low
-# after the hold. A sweep that begins past the threshold restarts 10 mV
-# nearer VDD, and one that ends below it continues from its end.
+# after the hold. A sweep that begins past the threshold restarts twenty
+# steps nearer VDD (10 mV for 0.5 mV steps), and one that ends below it
+# continues from its end.
 proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
     variable steps
     variable restarts
@@ -113,7 +121,7 @@ proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
             if {$start_mv <= 0} {
                 error "sweep: SW high at the first step from VDD, code $code"
             }
-            set start_mv [expr {max(0.0, $start_mv - 10.0)}]
+            set start_mv [expr {max(0.0, $start_mv - 20 * $step_mv)}]
             continue
         }
         if {[lindex $levels end] < $level} {

@@ -1,0 +1,103 @@
+# Andecap
+
+Andecap is a switched decoupling-capacitor hard macro for the 1.8 V core rail
+of a SKY130 motor-control microcontroller. Two 100 pF MIM halves sit in
+parallel across the rail at rest. When the rail droops by V_SW below its own
+low-passed level, the halves are linked in series through a rate-limited
+switch and return charge to the rail, and they return to parallel once the
+rail recovers. The droop is found by racing two matched delay lines, one
+supplied from the filtered rail and one from the raw rail, and V_SW is
+trimmed on each die to 40 mV through a 5-bit code.
+
+This is a first cut. Every block is a transistor-level schematic, and the
+detector is not drawn yet. The main row of the specification, ringing
+suppression at the typical corner, is not met (section 3).
+
+## 1 Block diagram
+
+CLK launches both lines, IBIAS sets their bias, and CODE[4:0] sets the
+filter resistance. The comparator decides on both clock edges.
+
+```
+                          VDD (protected rail)
+      +------------------+------------------+---------------------+
+      |                  |                  |                     |
++-----+------+     +-----+------+           |              +------+------+
+| filter     |     | variable   |<-- FORCE  |              | array       |
+| R(code)    |     | line       |<-- TEST   |              | 2 x 100 pF  |
+| 40 pF MIM  |     +-----+------+           |              | metered S3  |
+| bias       |           | INP, INN   +-----+-------+  SW  | slow return |
++-----+------+           +----------->| comparator  +----->+-------------+
+      | VFILT, VBP, VBN               | 2 StrongARM |
++-----+------+   CKP, CKN             | hold, OR    +-----> pin SW
+| constant   +----------------------->|             |
+| line       |                        +-------------+
++------------+
+```
+
+The cells are listed below. andecap_detector and andecap are wiring-only
+parents.
+
+| Cell | File | Contents |
+|---|---|---|
+| andecap_filter | cells/andecap_filter.spice | PMOS bank R(code), hysteresis segment, 40 pF, bias mirror and replica |
+| andecap_delay_line | cells/andecap_delay_line.spice | supply select, four current-starved stages, output buffers |
+| andecap_comparator | cells/andecap_comparator.spice | two StrongARM latches, hold latches, SW and SWB drivers |
+| andecap_array | cells/andecap_array.spice | MIM halves, S1, S2, LVT link S3, refill, non-overlapping drivers |
+| andecap_detector | cells/andecap_detector.spice | filter, both lines and comparator |
+| andecap | cells/andecap.spice | detector and array |
+
+The macro pins are listed below.
+
+| Pin | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V rail (1.62 to 1.98 V) and ground |
+| CLK | input | 500 MHz clock |
+| IBIAS | input | 10 uA bias current sunk by the macro |
+| CODE4 to CODE0 | input | trim code, V_SW rises with code |
+| TEST | input | 1 feeds the variable line from FORCE |
+| FORCE | input | variable line supply in test mode |
+| SW | output | 1 while the series link is driven |
+
+## 2 Setting up and running
+
+The project needs `signoff` (the sign-off command, installed and tested on
+the machine), ngspice 45, tclsh 8.6 with tcltest, GNU make and the SKY130
+kit under `$PDK_ROOT`. Two commands do all the set-up on a fresh machine.
+
+| Command | What it runs |
+|---|---|
+| `make ringing` | the ringing bench at the typical corner |
+| `make check` | the Tcl tests, then `signoff run` on every configuration in signoff/ |
+
+`make sim BENCH=line CORNER=slow` runs one bench at one corner. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in
+`signoff/pending`, the run ends `SIGNOFF OPEN` at best. CI runs `.ci/run`,
+which installs what is missing, clears HOME, prints the pending list and
+calls `make check`.
+
+## 3 Results
+
+All figures below come from the schematic with estimated wire loads. None
+comes from an extracted layout or from the model, which do not exist yet.
+Each names its run.
+
+RESULTS_TABLE
+
+## 4 Trim
+
+The trim procedure runs in test mode at 27 C, as a tester would. After each
+code change FORCE is held at VDD for five filter time constants of that
+code, SW must read low, and FORCE is then stepped below VDD in 0.5 mV steps
+of two clock periods, starting 10 mV short of the threshold that the code
+law predicts. SW is read as a sticky capture over each step. A sweep that
+starts past the threshold restarts 10 mV nearer VDD. A 5-bit successive
+approximation toward 40 mV is followed by a choice between the last code
+and the next one up. The search (tcl/trim.tcl) is kept apart from the
+probe (tcl/sweep.tcl), so it is tested without ngspice.
+
+## 5 Documents
+
+The design notes (doc/notes.md) hold the block bench results, the ringing
+attempts and each design failure with its cause and fix. The design review
+table is in doc/design_review.rst.

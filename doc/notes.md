@@ -1,0 +1,132 @@
+# Andecap design notes
+
+These notes keep the block bench results, the ringing attempts at the typical
+corner and each design failure met so far, with its cause and fix. Every
+figure comes from the schematic and names its run. `signoff sim BENCH
+--corner C` is written as BENCH/C.
+
+## 1 Block benches
+
+### 1.1 Delay line
+
+The line bench runs the detector in test mode at code 16, settles the filter
+for 130 ns, and then moves FORCE 10 mV either side of VFILT. The slope is the
+variable line's delay change per mV of its own supply at the trip point. A
+positive slope means the line speeds up with its supply. The lead is the
+constant line's delay less the variable line's with FORCE at VDD, so a
+positive lead means the variable line is faster at rest. The results are
+listed below.
+
+LINE_TABLE
+
+### 1.2 Array
+
+The array bench places the array alone on the package (0.82 ohm, 10 nH,
+400 pF) and drives SW through two inverters. The results are listed below.
+The peak-to-peak rows take one SW pulse after a 30 mA load step.
+
+ARRAY_TABLE
+
+The refill peak of 4.6 to 4.8 mA is above the plan's 4.5 mA, with a droop of
+13 to 15 mV. The link delay of 0.44 to 0.78 ns is well above the 0.3 ns that
+the plan gave latch, buffers and drivers together. Shoot-through charge is
+not isolated at the pins, so the bench prints the gap between the gate
+drives at each SW edge instead, and the gap is positive at every corner.
+
+### 1.3 Comparator
+
+The comparator bench drives its four pins through inverter pairs like a
+line's output and moves the variable edges against the constant ones in
+2 ps steps. The flip is the first skew at which a latch sets. The results
+are listed below.
+
+COMPARATOR_TABLE
+
+## 2 Ringing at the typical corner
+
+Row suppression_typical is not met. The three recorded attempts are listed
+below, each at tt, 1.8 V and 27 C with code 20 (the code that trim chose),
+against the passive 200 pF ring of 177.45 mV. The worst phase is the figure
+of the row.
+
+| Attempt | Change | Worst phase | Best phase | SW after the step |
+|---|---|---|---|---|
+| 1 | first cut | -0.19 dB | 1.14 dB | 3.00 to 3.70 ns |
+| 2 | S3 twice as wide | -0.29 dB (phase 1.25 ns) | not run | 3.70 ns |
+| 3 | S1 and S2 half as wide, so their gates empty sooner | 0.13 dB | 1.09 dB | 3.00 to 3.52 ns |
+
+A two-stage line was also tried at code 20 (0.24 and -0.18 dB at two phases)
+and dropped. Attempt 3 is the circuit of record, and the ringing bench of
+the full run gives RING_FIGURE.
+
+The cause is latency. In attempt 1 at the worst phase the rail crosses the
+trimmed threshold 1.25 ns after the load step starts and reaches its trough
+of 129 mV at 4.50 ns. The lines launched just after the crossing tie at
+their outputs 2.36 ns after the step, because each line averages the rail
+over its own 0.58 ns traverse. The next edge sets SW at 3.70 ns, and the
+array's drivers close S3 another 0.89 ns later, at 4.59 ns, after the trough.
+The array bench shows what an earlier dump is worth: one pulse with SW at
+1.5 ns after the step gives 104 mV (4.6 dB), at 2.5 ns 125 mV (3.0 dB) and at
+3.5 ns 158 mV (1.0 dB). The row therefore needs SW within about 1.2 ns of
+the crossing at the worst phase, where the circuit takes 2.1 to 2.5 ns.
+Decisions every 1 ns, a line delay of 0.58 ns and about 0.4 ns of
+comparator and hold latch leave no room for that. The next attempts would
+add a second pair of lines launched half a clock edge later (a decision
+every 0.5 ns), start the S1 and S2 pull-down and the S3 enable from the
+hold latches instead of from SW, and shorten the lines with the slope
+budget recomputed.
+
+## 3 Design failures
+
+Each failure below was met in simulation, and the fix is in the circuit or
+code named.
+
+1. The first line sizing made the variable line slower at rest and gave
+   0.5 to 0.7 ps/mV. The pull-up devices were not the limit of most
+   transitions, and the replica ran at about 0.45 V of overdrive. The
+   replica is now 32 um at 40 uA (about 0.3 V), each starving PMOS 16 um
+   at 20 uA, and the stage inverters 2/1 um, so the starved pull-ups carry
+   most of the delay (line/tt, slope 2.4 and 1.7 ps/mV).
+2. A StrongARM clocked by the constant line and comparing INP against INN
+   flipped only when the variable edge was 70 to 80 ps late. Its decision
+   settles tens of ps after the clock, while the inputs are still crossing.
+   The variable outputs now reach the input pair through two inverters,
+   which moves the flip to 8 to 12 ps on the set side at every corner
+   (comparator/tt).
+3. A split-tail StrongARM that arbitrates the constant edge against the
+   variable edge met its block bench with no offset, but in the macro it
+   set on every other rising edge with the variable line 23 ps faster.
+   Its drain nodes are never precharged, so each decision leaves state for
+   the next. It was not used.
+4. The two latches have independent offsets, so between their thresholds
+   SW toggled every nanosecond and trim settled on whichever latch decided
+   last. Each latch now has its own hold latch, and SW is their OR.
+5. The operating point, found with the clock still, could leave both hold
+   latches in the dump state. Each run then began with a refill of the
+   array, which drooped the rail for the first 100 ns and moved the
+   threshold read by several mV. The decks start both hold latches clear
+   with `.ic`.
+6. In test mode a dump lifts the rail, so SW could fall again before the
+   end of the step and the end-of-step read missed the first assertion.
+   SW is now read as a sticky capture over each step.
+7. Threshold reads near code 18 to 20 were not monotonic by 1 to 2 mV, and
+   the search stopped with an error. A tester has only its readings, so
+   the search now lists every reversal and goes on.
+8. A ring window that ends on the last printed time failed by a rounding
+   step, because wrdata prints about seven digits. The window edge may now
+   miss the record by a millionth of its span.
+9. The LVT PFET has no model below l = 0.35 um, and a PFET of l = 20 um
+   fails the ss model's parameter check at -40 C. S3's PFET and the sense
+   devices use l = 0.35 um, and the weak loads l = 15 um or less.
+10. The first refill worked like a resistor, so the slowly ramped S1 and S2
+    came on with the halves far from full and drew 24 mA (66 mV of droop).
+    The refill is now a current mirror, and each ramp waits until its half
+    is sensed full.
+11. In ngspice's control language a failed measure drops every vector of a
+    print line, `>` is a redirect, and vectors of an earlier plot are gone
+    after `reset`. The benches print one figure a line, use `gt`, and keep
+    results in `set` variables between runs.
+
+## 4 Simulation cost
+
+COST_TEXT
