@@ -38,9 +38,12 @@ XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=
 XAQS  SET_A_N   INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
-* Drain precharge, so that no decision leaves charge for the next
-XADS  DRAIN_AS  INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XADR  DRAIN_AR  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* Drain precharge, so that no decision leaves charge for the next. Each
+* path needs both pins low, so it never fights an evaluation.
+XADS1 DRAIN_AS  CKP       PRE_AS    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XADS2 PRE_AS    INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XADR1 DRAIN_AR  INP       PRE_AR    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XADR2 PRE_AR    CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Latch B, falling CLK edge
@@ -67,8 +70,10 @@ XBQS  SET_B_N   INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=
 XBQR  RESET_B_N CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 
 * Drain precharge
-XBDS  DRAIN_BS  INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XBDR  DRAIN_BR  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XBDS1 DRAIN_BS  CKN       PRE_BS    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XBDS2 PRE_BS    INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XBDR1 DRAIN_BR  INN       PRE_BR    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XBDR2 PRE_BR    CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
 
 * ----------------------------------------------------------------------------
 * Hold latches

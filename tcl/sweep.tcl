@@ -12,6 +12,7 @@ namespace eval sweep {
 
     variable step_hold    4e-9
     variable step_edge    0.1e-9
+    variable first_edge   3e-9
     variable guard        0.2e-9
     variable steps        40
     variable restarts     4
@@ -45,13 +46,14 @@ proc sweep::hold_time {code} {
 proc sweep::once {tag code temp start_mv step_mv count} {
     variable step_hold
     variable step_edge
+    variable first_edge
     variable guard
     set vdd $macro::vdd
 
     set hold    [hold_time $code]
     set stop_mv [expr {$start_mv + ($count - 1) * $step_mv}]
     set offsets [trim::force_steps $vdd $start_mv $stop_mv $step_mv]
-    set pwl     [trim::force_pwl $vdd $hold $offsets $step_hold $step_edge]
+    set pwl     [trim::force_pwl $vdd $hold $offsets $step_hold $step_edge $first_edge]
     set times   [trim::sample_times $hold [llength $offsets] $step_hold $guard]
     set t_stop  [expr {$hold + [llength $offsets] * $step_hold}]
 
@@ -63,7 +65,7 @@ proc sweep::once {tag code temp start_mv step_mv count} {
     # again before the step ends.
     set index 0
     foreach time $times {
-        set from [expr {$time + $guard - $step_hold + $step_edge}]
+        set from [expr {$time + $guard - $step_hold + ($index == 0 ? $first_edge : $step_edge)}]
         append control "meas tran sw$index max v(sw) from=$from to=$time\n"
         incr index
     }
@@ -124,7 +126,16 @@ proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
             set start_mv [expr {max(0.0, $start_mv - 20 * $step_mv)}]
             continue
         }
-        if {[lindex $levels end] < $level} {
+        # A dump in test mode moves the rail, so SW may fall again later in
+        # the sweep. Only the first assertion counts.
+        set asserted 0
+        foreach value $levels {
+            if {$value > $level} {
+                set asserted 1
+                break
+            }
+        }
+        if {!$asserted} {
             set start_mv [lindex $offsets end]
             continue
         }
@@ -134,8 +145,16 @@ proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
     error "sweep: no threshold at code $code after $restarts restarts"
 }
 
-# Trim probe: V_SW at one code
+# Trim probe: V_SW at one code. SW already high with FORCE at VDD means a
+# threshold at or below zero, which the tester reads as 0 mV so that the
+# search moves up the codes.
 proc sweep::probe {temp code} {
-    set record [threshold code$code $code $temp]
+    if {[catch {threshold code$code $code $temp} record options]} {
+        if {[string match "sweep: SW high with FORCE at VDD*" $record]} {
+            puts "probe code $code: SW high with FORCE at VDD, read as 0 mV"
+            return 0.0
+        }
+        return -options $options $record
+    }
     return [dict get $record vsw_mv]
 }

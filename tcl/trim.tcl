@@ -106,16 +106,24 @@ proc trim::force_steps {vdd start_mv stop_mv step_mv} {
     return $steps
 }
 
-proc trim::force_pwl {vdd t_begin offsets t_hold t_edge} {
+# The first slot may take a longer edge (t_first), so that the move from
+# VDD to the first level is a ramp, as a tester's source slews a large step.
+proc trim::force_pwl {vdd t_begin offsets t_hold t_edge {t_first ""}} {
     number "trim vdd"        $vdd
     number "trim begin time" $t_begin
     number "trim hold time"  $t_hold
     number "trim edge time"  $t_edge
+    if {$t_first eq ""} {
+        set t_first $t_edge
+    }
+    number "trim first edge time" $t_first
     if {$vdd <= 0} {
         error "trim: vdd must be positive, got $vdd"
     }
-    if {$t_begin <= 0 || $t_edge <= 0 || $t_hold <= $t_edge} {
-        error "trim: need 0 < begin, 0 < edge < hold, got $t_begin, $t_edge, $t_hold"
+    if {$t_begin <= 0 || $t_edge <= 0 || $t_hold <= $t_edge
+            || $t_first < $t_edge || $t_hold <= $t_first} {
+        error "trim: need 0 < begin, 0 < edge <= first edge < hold,\
+            got $t_begin, $t_edge, $t_first, $t_hold"
     }
     if {[llength $offsets] == 0} {
         error "trim: no FORCE offsets"
@@ -133,7 +141,8 @@ proc trim::force_pwl {vdd t_begin offsets t_hold t_edge} {
         }
         set level [expr {$vdd - $offset / 1000.0}]
         set slot  [expr {$t_begin + $index * $t_hold}]
-        lappend points [expr {$slot + $t_edge}] $level [expr {$slot + $t_hold}] $level
+        set edge  [expr {$index == 0 ? $t_first : $t_edge}]
+        lappend points [expr {$slot + $edge}] $level [expr {$slot + $t_hold}] $level
         incr index
     }
     return $points

@@ -97,6 +97,14 @@ test trim-2.3 {steps in PWL slots} -body {
     lmap value [trim::force_pwl 1.8 100e-9 {10 20} 4e-9 0.1e-9] {format %.5g $value}
 } -result {0 1.8 1e-07 1.8 1.001e-07 1.79 1.04e-07 1.79 1.041e-07 1.78 1.08e-07 1.78}
 
+test trim-2.3b {first slot ramps} -body {
+    lmap value [trim::force_pwl 1.8 100e-9 {10 20} 4e-9 0.1e-9 3e-9] {format %.5g $value}
+} -result {0 1.8 1e-07 1.8 1.03e-07 1.79 1.04e-07 1.79 1.041e-07 1.78 1.08e-07 1.78}
+
+test trim-2.3c {first edge past the slot fails} -body {
+    trim::force_pwl 1.8 100e-9 {10 20} 4e-9 0.1e-9 5e-9
+} -returnCodes error -match glob -result {*first edge < hold*}
+
 test trim-2.4 {empty offsets fail} -body {
     trim::force_pwl 1.8 100e-9 {} 4e-9 0.1e-9
 } -returnCodes error -match glob -result {*no FORCE offsets*}

@@ -17,7 +17,20 @@ constant line's delay less the variable line's with FORCE at VDD, so a
 positive lead means the variable line is faster at rest. The results are
 listed below.
 
-LINE_TABLE
+| Corner | Constant line delay | Slope, rising | Slope, falling | Lead at rest, rising | Lead at rest, falling | VDD - VFILT |
+|---|---|---|---|---|---|---|
+| tt | 582 ps | 2.45 ps/mV | 1.58 ps/mV | 63 ps | 44 ps | 33.2 mV |
+| slow | 928 ps | 5.43 ps/mV | 4.59 ps/mV | 182 ps | 146 ps | 38.7 mV |
+| fast | 531 ps | 4.39 ps/mV | 1.72 ps/mV | 102 ps | 58 ps | 36.6 mV |
+
+The slope is positive at every corner, and the variable line is faster at
+rest, so the budget of 1.5 ps/mV holds with little margin on the falling
+edge at tt. Six mismatch samples at tt (line/tt, six samples) gave a rising
+lead of 33 to 80 ps, a sigma of 18 ps, or about 7 mV. Runs with one device
+group enlarged at a time showed that the starving LVT PMOS devices carry
+most of it. Four times their area cut the spread about threefold, but the
+wider drains then share enough charge with each stage that the slope fell
+below 1 ps/mV, so the change was not kept.
 
 ### 1.2 Array
 
@@ -25,10 +38,24 @@ The array bench places the array alone on the package (0.82 ohm, 10 nH,
 400 pF) and drives SW through two inverters. The results are listed below.
 The peak-to-peak rows take one SW pulse after a 30 mA load step.
 
-ARRAY_TABLE
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| S3 peak current | 35.1 mA | 27.0 mA | 40.9 mA |
+| Charge and rail step, 2 ns decision | 43.5 pC, 92 mV | 32.8 pC, 72 mV | 51.4 pC, 107 mV |
+| Charge and rail step, 1 ns decision | 21.1 pC, 52 mV | 13.6 pC, 34 mV | 26.6 pC, 65 mV |
+| SW to S3 on, SW to S3 off | 0.54 ns, 0.40 ns | 0.78 ns, 0.54 ns | 0.44 ns, 0.35 ns |
+| Gate-drive gap at SW rise and fall | 0.24 ns, 1.15 ns | 0.36 ns, 1.93 ns | 0.19 ns, 0.86 ns |
+| Refill peak and rail droop | 4.71 mA, 15.0 mV | 4.59 mA, 14.3 mV | 4.80 mA, 13.0 mV |
+| Halves refilled, S1 and S2 on | 66 ns, 66 ns | 110 ns, 116 ns | 53 ns, 75 ns |
+| Peak-to-peak, SW at 1.5, 2.5, 3.5 ns | 104, 125, 158 mV | 125, 134, 156 mV | 98, 123, 167 mV |
+| Peak-to-peak at rest, passive | 159 mV, 178 mV | 152 mV, 173 mV | 165 mV, 182 mV |
+| Rest current | 0.08 uA | 0.00 uA | 31 uA |
+
+The rest current at fast is the LVT link's leakage at 105 C.
 
 The refill peak of 4.6 to 4.8 mA is above the plan's 4.5 mA, with a droop of
-13 to 15 mV. The link delay of 0.44 to 0.78 ns is well above the 0.3 ns that
+13 to 15 mV. It rose from 3.1 to 4.2 mA when S1 and S2 were halved
+(section 2). The link delay of 0.44 to 0.78 ns is well above the 0.3 ns that
 the plan gave latch, buffers and drivers together. Shoot-through charge is
 not isolated at the pins, so the bench prints the gap between the gate
 drives at each SW edge instead, and the gap is positive at every corner.
@@ -40,7 +67,15 @@ line's output and moves the variable edges against the constant ones in
 2 ps steps. The flip is the first skew at which a latch sets. The results
 are listed below.
 
-COMPARATOR_TABLE
+| Corner | Flip, latch A | Flip, latch B | Clock edge to SW set | Current at 500 MHz |
+|---|---|---|---|---|
+| tt | 4 ps | 2 ps | 311 ps | 37 uA |
+| slow | 2 ps | 2 ps | 445 ps | 33 uA |
+| fast | 4 ps | 2 ps | 249 ps | 43 uA |
+
+Each latch arbitrates the constant edge against the variable one with its
+tail split between them, so the two pins of a pair carry equal loads. Each
+latch sets its own hold latch, and SW is the OR of the two.
 
 ## 2 Ringing at the typical corner
 
