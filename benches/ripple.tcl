@@ -39,6 +39,13 @@ macro::main {
     set t_stop [expr {$settle + $duration}]
     set circuit "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
     lassign [ripple_run active $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
+
+    # The active array damps the tank more than the passive one, so the
+    # regulator amplitude is scaled once more to bring the rail to 15 mV.
+    set amplitude_mv [expr {$amplitude_mv * $target_mv / $rail_mv}]
+    set circuit "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
+    lassign [ripple_run active2 $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
+    puts [format "regulator amplitude %.3f mV for the active macro" $amplitude_mv]
     set wave [ngspice::read_wrdata $data 3]
     set toggles [ring::toggles [dict get $wave time] [dict get $wave v(sw)] \
         $settle $t_stop [expr {$macro::vdd / 2.0}]]

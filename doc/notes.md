@@ -54,8 +54,8 @@ The peak-to-peak rows take one SW pulse after a 30 mA load step.
 The rest current at fast is the LVT link's leakage at 105 C.
 
 The refill peak of 4.6 to 4.8 mA is above the plan's 4.5 mA, with a droop of
-13 to 15 mV. It rose from 3.1 to 4.2 mA when S1 and S2 were halved
-(section 2). The link delay of 0.44 to 0.78 ns is well above the 0.3 ns that
+13 to 15 mV. It was 3.1 mA at tt and 4.2 mA at fast before S1 and S2 were
+halved (section 2). The link delay of 0.44 to 0.78 ns is well above the 0.3 ns that
 the plan gave latch, buffers and drivers together. Shoot-through charge is
 not isolated at the pins, so the bench prints the gap between the gate
 drives at each SW edge instead, and the gap is positive at every corner.
@@ -121,18 +121,24 @@ code named.
    transitions, and the replica ran at about 0.45 V of overdrive. The
    replica is now 32 um at 40 uA (about 0.3 V), each starving PMOS 16 um
    at 20 uA, and the stage inverters 2/1 um, so the starved pull-ups carry
-   most of the delay (line/tt, slope 2.4 and 1.7 ps/mV).
+   most of the delay.
 2. A StrongARM clocked by the constant line and comparing INP against INN
    flipped only when the variable edge was 70 to 80 ps late. Its decision
    settles tens of ps after the clock, while the inputs are still crossing.
-   The variable outputs now reach the input pair through two inverters,
-   which moves the flip to 8 to 12 ps on the set side at every corner
-   (comparator/tt).
-3. A split-tail StrongARM that arbitrates the constant edge against the
-   variable edge met its block bench with no offset, but in the macro it
-   set on every other rising edge with the variable line 23 ps faster.
-   Its drain nodes are never precharged, so each decision leaves state for
-   the next. It was not used.
+   Two inverters in the variable path cancelled this in the block bench,
+   but in the macro the offset then moved by 10 mV from code to code and
+   its sigma over mismatch samples was about 9 mV, because the result hung
+   on the race between that delay and the latch's own regeneration. The
+   latch was replaced by a split-tail latch that arbitrates the constant
+   edge against the variable edge.
+3. The split-tail latch had no drain precharge, so each decision left
+   charge for the next, and in the macro it set on every other rising edge
+   with the variable line 23 ps faster. A single precharge device on each
+   drain then fought the evaluation while the first pin was high, and the
+   threshold read moved between 10 and 20 mV with the phase of the FORCE
+   steps against the clock. Each drain is now precharged through two
+   series devices, one on each pin, so it is charged only when both pins
+   are low. The read then stays within 0.5 mV over four phases.
 4. The two latches have independent offsets, so between their thresholds
    SW toggled every nanosecond and trim settled on whichever latch decided
    last. Each latch now has its own hold latch, and SW is their OR.
@@ -142,22 +148,30 @@ code named.
    threshold read by several mV. The decks start both hold latches clear
    with `.ic`.
 6. In test mode a dump lifts the rail, so SW could fall again before the
-   end of the step and the end-of-step read missed the first assertion.
-   SW is now read as a sticky capture over each step.
-7. Threshold reads near code 18 to 20 were not monotonic by 1 to 2 mV, and
-   the search stopped with an error. A tester has only its readings, so
-   the search now lists every reversal and goes on.
-8. A ring window that ends on the last printed time failed by a rounding
+   end of the step, and later in the sweep. The end-of-step read missed
+   the first assertion, and a sweep whose last read was low was taken as
+   never asserted. SW is now read as a sticky capture over each step, and
+   only the first assertion counts.
+7. A move of FORCE from VDD to the first level in 0.1 ns (19 mV) set SW
+   where a slow approach did not. This was seen with the precharge of
+   item 3 still fighting. The first move is now a 3 ns ramp, as a tester's
+   source slews a large step.
+8. A sample whose offset exceeds V_SW at code 16 has SW high with FORCE at
+   VDD, and the search stopped there. A tester reads that as 0 mV, so the
+   probe now returns 0 mV and the search moves up the codes. Threshold
+   reads that break the monotonic law are listed by the search and no
+   longer stop it.
+9. A ring window that ends on the last printed time failed by a rounding
    step, because wrdata prints about seven digits. The window edge may now
    miss the record by a millionth of its span.
-9. The LVT PFET has no model below l = 0.35 um, and a PFET of l = 20 um
-   fails the ss model's parameter check at -40 C. S3's PFET and the sense
-   devices use l = 0.35 um, and the weak loads l = 15 um or less.
-10. The first refill worked like a resistor, so the slowly ramped S1 and S2
+10. The LVT PFET has no model below l = 0.35 um, and a PFET of l = 20 um
+    fails the ss model's parameter check at -40 C. S3's PFET and the sense
+    devices use l = 0.35 um, and the weak loads l = 15 um or less.
+11. The first refill worked like a resistor, so the slowly ramped S1 and S2
     came on with the halves far from full and drew 24 mA (66 mV of droop).
     The refill is now a current mirror, and each ramp waits until its half
     is sensed full.
-11. In ngspice's control language a failed measure drops every vector of a
+12. In ngspice's control language a failed measure drops every vector of a
     print line, `>` is a redirect, and vectors of an earlier plot are gone
     after `reset`. The benches print one figure a line, use `gt`, and keep
     results in `set` variables between runs.
