@@ -159,20 +159,20 @@ listed below.
      - serious
      - Each latch holds its own decision, and SW is the OR of the two, so
        the detector has one threshold, the lower.
-     - ``trim`` samples (pending, mismatch).
+     - ``comparator`` and ``trim`` samples.
    * - R3.2
      - After the latch, the path to the dump holds at least six gates, so
        1.8 ns from crossing to dump cannot be met at slow.
      - serious
-     - Measured rather than assumed. SW to S3 on is 0.48 to 0.82 ns at fast
+     - Measured rather than assumed. SW to S3 on is 0.44 to 0.78 ns at fast
        and slow.
      - ``array`` (switch timing), ``ringing`` at slow (pending).
    * - R3.3
      - Two refill devices of 4.5 mA each droop the rail by 37 mV, and a
        return starting inside the first trough deepens it.
      - serious
-     - The refill limit is for both halves together (4.2 mA at fast), and
-       S1 and S2 ramp on only once their half is sensed full.
+     - The refill limit is for both halves together, and S1 and S2 ramp on
+       only once their half is sensed full. The sum reaches 4.6 to 4.8 mA.
      - ``array`` (return peak current and droop).
    * - R3.4
      - Steps at 0, 0.5, 1.0 and 1.5 ns land on only two phases of the 1 ns
@@ -201,4 +201,59 @@ listed below.
 5 Results
 =========
 
-Results are filled in from the runs named in the design notes.
+The results of the runs named above are listed below. Every figure comes
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Fault
+     - Run and result
+     - Verdict
+   * - DR1
+     - ``array`` at tt: 43.5 pC and 92 mV per 2 ns decision, 21 pC and 52 mV
+       per 1 ns decision. ``ringing`` at tt: 34 to 44 mV across the first
+       decision.
+     - Metered, but the dump starts after the trough, so
+       suppression_typical is not met (design notes, section 2).
+   * - DR2
+     - ``array``: refill peak 4.6 to 4.8 mA, droop 13 to 15 mV.
+       ``ringing``: no SW toggle from 300 to 400 ns at any corner.
+     - Held. The refill peak is up to 0.3 mA above the plan's 4.5 mA.
+   * - DR3
+     - ``line``: 2.42 and 1.57 ps/mV at tt, 5.31 and 4.68 at slow, 4.31
+       and 1.69 at fast, rising and falling edges, all positive, variable
+       line faster at rest.
+     - Held. offset_sigma is still missed (6.95 mV), mostly from the
+       starving devices' mismatch.
+   * - DR4, R2.1, R3.4
+     - ``ringing`` at four phases covering the 1 ns decision grid: SW 3.3
+       to 4.1 ns after the step at tt.
+     - Not met. Latency is the open fault.
+   * - DR5
+     - ``comparator``: flips at 2 to 4 ps at every corner. ``codes``: the
+       detector's offset is about -9 mV at tt, and the law was re-solved
+       for it (10.65 to 74.45 mV).
+     - Partly held. code_span_high misses by 0.55 mV, and reads scatter by
+       2 to 3 mV.
+   * - DR6
+     - ``startup``: no SW during the 200 ns clock stop, and none after the
+       restart.
+     - Held for the stop. The power-up part misses (125 to 144 ns).
+   * - DR9
+     - ``array`` at slow: S3 peak 27.0 mA.
+     - Held.
+   * - DR11
+     - ``array``: gap between the gate drives 0.19 to 0.36 ns at SW rise
+       and 0.86 to 1.93 ns at SW fall, positive at every corner.
+     - Held.
+   * - R2.2, R3.6
+     - ``trim`` at three corners and six samples each: 36.5 to 47 mV.
+     - The procedure runs as written. One fast sample lands at 47 mV.
+   * - R3.1
+     - Hold latch per StrongARM and SW as their OR, in the comparator.
+     - Fixed in the circuit. The spread per sample is not recorded yet.
+   * - R3.2, R3.3
+     - ``array``: SW to S3 on 0.44 to 0.78 ns, refill sum 4.6 to 4.8 mA.
+     - Measured. Both stay above the plan's budgets.

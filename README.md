@@ -82,7 +82,30 @@ All figures below come from the schematic with estimated wire loads. None
 comes from an extracted layout or from the model, which do not exist yet.
 Each names its run.
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/andecap.toml` on the
+schematic, with rows that are not met marked. The limits are the
+specification's.
+
+| Row | Limit | Result | Met |
+|---|---|---|---|
+| suppression_typical (tt) | at least 3 dB | -1.77 dB | no |
+| suppression (tt, slow, fast) | at least 3 dB, extracted | -1.77 to -0.45 dB | no |
+| loop_settles | 0 toggles | 0 at every corner | yes |
+| trim_landing (18 samples) | 35 to 45 mV, extracted | 36.5 to 47 mV | no |
+| held_over_temperature | 28 to 52 mV, extracted | 38.5 mV at -40 C, 53 mV at 105 C | no |
+| code_monotonic | step at least 0 mV | -3.45 mV | no |
+| code_span_low | at most 20 mV | 10.65 mV | yes |
+| code_span_high | at least 75 mV | 74.45 mV | no |
+| code_step | at most 8 mV | 11.25 mV | no |
+| offset_sigma (20 samples) | at most 4 mV | 6.95 mV | no |
+| untrimmed_mid (stretch) | 25 to 55 mV | 23 to 39 mV | no |
+| ripple_immunity | 0 toggles at 15 mV | 0 at every corner | yes |
+| quiescent (tt) | at most 400 uA | 259 uA | yes |
+| startup | at most 100 ns | 125 to 144 ns | no |
+| model_agreement | at most 1 dB | no model yet | no |
+
+Every row that is not met stands in `signoff/pending` with its reason. The
+block bench results and the ringing analysis are in the design notes.
 
 ## 4 Trim
 

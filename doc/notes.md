@@ -19,13 +19,14 @@ listed below.
 
 | Corner | Constant line delay | Slope, rising | Slope, falling | Lead at rest, rising | Lead at rest, falling | VDD - VFILT |
 |---|---|---|---|---|---|---|
-| tt | 582 ps | 2.45 ps/mV | 1.58 ps/mV | 63 ps | 44 ps | 33.2 mV |
-| slow | 928 ps | 5.43 ps/mV | 4.59 ps/mV | 182 ps | 146 ps | 38.7 mV |
-| fast | 531 ps | 4.39 ps/mV | 1.72 ps/mV | 102 ps | 58 ps | 36.6 mV |
+| tt | 583 ps | 2.42 ps/mV | 1.57 ps/mV | 62 ps | 42 ps | 33.3 mV |
+| slow | 928 ps | 5.31 ps/mV | 4.68 ps/mV | 179 ps | 143 ps | 38.7 mV |
+| fast | 531 ps | 4.31 ps/mV | 1.69 ps/mV | 99 ps | 57 ps | 36.6 mV |
 
 The slope is positive at every corner, and the variable line is faster at
 rest, so the budget of 1.5 ps/mV holds with little margin on the falling
-edge at tt. Six mismatch samples at tt (line/tt, six samples) gave a rising
+edge at tt and fast. Six mismatch samples at tt (line/tt, six samples, run
+with the sampled StrongARM of section 3 item 2 as the load) gave a rising
 lead of 33 to 80 ps, a sigma of 18 ps, or about 7 mV. Runs with one device
 group enlarged at a time showed that the starving LVT PMOS devices carry
 most of it. Four times their area cut the spread about threefold, but the
@@ -70,8 +71,8 @@ are listed below.
 | Corner | Flip, latch A | Flip, latch B | Clock edge to SW set | Current at 500 MHz |
 |---|---|---|---|---|
 | tt | 4 ps | 2 ps | 311 ps | 37 uA |
-| slow | 2 ps | 2 ps | 445 ps | 33 uA |
-| fast | 4 ps | 2 ps | 249 ps | 43 uA |
+| slow | 2 ps | 2 ps | 446 ps | 33 uA |
+| fast | 4 ps | 2 ps | 250 ps | 43 uA |
 
 Each latch arbitrates the constant edge against the variable one with its
 tail split between them, so the two pins of a pair carry equal loads. Each
@@ -80,19 +81,25 @@ latch sets its own hold latch, and SW is the OR of the two.
 ## 2 Ringing at the typical corner
 
 Row suppression_typical is not met. The three recorded attempts are listed
-below, each at tt, 1.8 V and 27 C with code 20 (the code that trim chose),
-against the passive 200 pF ring of 177.45 mV. The worst phase is the figure
-of the row.
+below. Each ran at tt, 1.8 V and 27 C with code 20, the code that trim chose
+then, against the passive 200 pF ring of 177.45 mV, with the sampled
+StrongARM comparator of section 3 item 2. The worst phase is the figure of
+the row.
 
 | Attempt | Change | Worst phase | Best phase | SW after the step |
 |---|---|---|---|---|
 | 1 | first cut | -0.19 dB | 1.14 dB | 3.00 to 3.70 ns |
-| 2 | S3 twice as wide | -0.29 dB (phase 1.25 ns) | not run | 3.70 ns |
+| 2 | S3 twice as wide | -0.29 dB (step at 1.25 ns) | not run | 3.70 ns |
 | 3 | S1 and S2 half as wide, so their gates empty sooner | 0.13 dB | 1.09 dB | 3.00 to 3.52 ns |
 
-A two-stage line was also tried at code 20 (0.24 and -0.18 dB at two phases)
-and dropped. Attempt 3 is the circuit of record, and the ringing bench of
-the full run gives RING_FIGURE.
+A two-stage line was also tried at code 20 (0.24 and -0.18 dB at two
+phases) and dropped. Attempt 3's array is kept. The comparator was then
+replaced for its mismatch (section 3 items 2 and 3), and the circuit of
+record gives -1.77, -1.70, -1.28 and -1.04 dB at its four phases (full run,
+ringing/tt, code 25), with SW 3.26 to 4.06 ns after the step and a rail step
+of 34 to 44 mV across the first decision. SW is quiet from 300 to 400 ns at
+every corner. The larger first step and the later SW of the circuit of
+record were not analysed further.
 
 The cause is latency. In attempt 1 at the worst phase the rail crosses the
 trimmed threshold 1.25 ns after the load step starts and reaches its trough
@@ -103,8 +110,8 @@ array's drivers close S3 another 0.89 ns later, at 4.59 ns, after the trough.
 The array bench shows what an earlier dump is worth: one pulse with SW at
 1.5 ns after the step gives 104 mV (4.6 dB), at 2.5 ns 125 mV (3.0 dB) and at
 3.5 ns 158 mV (1.0 dB). The row therefore needs SW within about 1.2 ns of
-the crossing at the worst phase, where the circuit takes 2.1 to 2.5 ns.
-Decisions every 1 ns, a line delay of 0.58 ns and about 0.4 ns of
+the crossing at the worst phase, where the circuit takes 2.1 to 2.8 ns.
+Decisions every 1 ns, a line delay of 0.58 ns and about 0.3 to 0.4 ns of
 comparator and hold latch leave no room for that. The next attempts would
 add a second pair of lines launched half a clock edge later (a decision
 every 0.5 ns), start the S1 and S2 pull-down and the S3 enable from the
@@ -178,4 +185,13 @@ code named.
 
 ## 4 Simulation cost
 
-COST_TEXT
+One active ring of the whole macro on the bench network, 554 ns of
+transient at tt, took 34.9 s of CPU, so the simulation rate is about
+0.95 us of transient per CPU minute. The spec check of the whole
+`signoff run` took 1121 s on this machine's 2 cores, about 37 CPU minutes,
+or about 5 minutes on 8 cores, inside the 30 minutes that CI aims at. The
+longest single run is the codes bench (32 codes, a coarse and a fine sweep
+each), about 5 to 7 CPU minutes, and it runs alone once the other benches
+are done. Each ringing run (trim, passive ring and four active rings of
+554 ns) takes about 4 CPU minutes, each trim 1 to 2, and each offset sample
+about 0.3. The block benches take 12 to 25 s each.
