@@ -2,7 +2,10 @@
 # ngspice.tcl  Batch ngspice runs and result readers
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [file normalize [info script]]] check.tcl]
+
 namespace eval ngspice {
+    namespace import ::check::number
     variable error_patterns {
         {(?i)^\s*\S*error\s*:}
         {^\s*(Error|ERROR)\y}
@@ -17,14 +20,6 @@ namespace eval ngspice {
         {(?i)simulation\(s\) aborted}
         {(?i)simulation interrupted}
     }
-}
-
-proc ngspice::number {label value} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "$label: not a finite number: \"$value\""
-    }
-    return $value
 }
 
 # ----------------------------------------------------------------------------

@@ -2,14 +2,10 @@
 # ring.tcl  Ring peak-to-peak, suppression and toggles
 # ----------------------------------------------------------------------------
 
-namespace eval ring {}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
-proc ring::number {label value} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "$label: not a finite number: \"$value\""
-    }
-    return $value
+namespace eval ring {
+    namespace import ::check::number
 }
 
 # Waveform values over [t_from, t_to], both edges interpolated

@@ -2,14 +2,10 @@
 # threshold.tcl  Switch threshold from a FORCE sweep
 # ----------------------------------------------------------------------------
 
-namespace eval threshold {}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
-proc threshold::number {label value} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "$label: not a finite number: \"$value\""
-    }
-    return $value
+namespace eval threshold {
+    namespace import ::check::number
 }
 
 proc threshold::vsw {offsets sw level} {

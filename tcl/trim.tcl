@@ -2,14 +2,10 @@
 # trim.tcl  Trim code search and FORCE sweep stimulus
 # ----------------------------------------------------------------------------
 
-namespace eval trim {}
+source [file join [file dirname [file normalize [info script]]] check.tcl]
 
-proc trim::number {label value} {
-    if {![string is double -strict $value]
-            || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        error "$label: not a finite number: \"$value\""
-    }
-    return $value
+namespace eval trim {
+    namespace import ::check::number
 }
 
 # ----------------------------------------------------------------------------
