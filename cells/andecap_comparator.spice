@@ -33,8 +33,7 @@ XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=
 
 * Precharge, cross-gated. Each output is held by the other side's edge, so
 * no output can fall while one pin of the pair is still high after the
-* falling edges. The previous decision is released about 15 ps before the
-* next one reaches SW, at tt and at slow.
+* falling edges.
 XAQS  SET_A_N   INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
 

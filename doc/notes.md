@@ -188,8 +188,9 @@ code named.
 One active ring of the whole macro on the bench network, 554 ns of
 transient at tt, took 34.9 s of CPU, so the simulation rate is about
 0.95 us of transient per CPU minute. The spec check of the whole
-`signoff run` took 1121 s on this machine's 2 cores, about 37 CPU minutes,
-or about 5 minutes on 8 cores, inside the 30 minutes that CI aims at. The
+`signoff run` took 1121 to 1309 s on this machine's 2 cores, about 37 to
+44 CPU minutes, or about 6 minutes on 8 cores, inside the 30 minutes that
+CI aims at. The
 longest single run is the codes bench (32 codes, a coarse and a fine sweep
 each), about 5 to 7 CPU minutes, and it runs alone once the other benches
 are done. Each ringing run (trim, passive ring and four active rings of
