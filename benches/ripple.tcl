@@ -22,6 +22,12 @@ proc ripple_run {tag circuit t_stop vectors} {
     return [list [expr {1000 * $peak}] [file join $macro::dir $tag wave.txt]]
 }
 
+# Macro on the bench network with the ripple from the end of the hold
+proc active_circuit {code amplitude_mv settle} {
+    global frequency
+    return "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
+}
+
 macro::main {
     set trimmed [trim::search {sweep::probe 27} 40.0]
     set code    [dict get $trimmed code]
@@ -37,13 +43,13 @@ macro::main {
     # Active macro, ripple from the end of the filter hold
     set settle [expr {ceil([sweep::hold_time $code] / 2e-9) * 2e-9}]
     set t_stop [expr {$settle + $duration}]
-    set circuit "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
+    set circuit [active_circuit $code $amplitude_mv $settle]
     lassign [ripple_run active $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
 
     # The active array damps the tank more than the passive one, so the
     # regulator amplitude is scaled once more to bring the rail to 15 mV.
     set amplitude_mv [expr {$amplitude_mv * $target_mv / $rail_mv}]
-    set circuit "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
+    set circuit [active_circuit $code $amplitude_mv $settle]
     lassign [ripple_run active2 $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
     puts [format "regulator amplitude %.3f mV for the active macro" $amplitude_mv]
     set wave [ngspice::read_wrdata $data 3]

@@ -115,7 +115,8 @@ proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
     for {set attempt 0} {$attempt <= $restarts} {incr attempt} {
         set record [once $tag-$attempt $code $temp $start_mv $step_mv $count]
         if {[dict get $record sw_hold] > $level} {
-            error "sweep: SW high with FORCE at VDD, code $code"
+            return -code error -errorcode {SWEEP HIGH_AT_VDD} \
+                "sweep: SW high with FORCE at VDD, code $code"
         }
         set offsets [dict get $record offsets]
         set levels  [dict get $record levels]
@@ -128,14 +129,7 @@ proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
         }
         # A dump in test mode moves the rail, so SW may fall again later in
         # the sweep. Only the first assertion counts.
-        set asserted 0
-        foreach value $levels {
-            if {$value > $level} {
-                set asserted 1
-                break
-            }
-        }
-        if {!$asserted} {
+        if {[tcl::mathfunc::max {*}$levels] <= $level} {
             set start_mv [lindex $offsets end]
             continue
         }
@@ -149,12 +143,11 @@ proc sweep::threshold {tag code temp {step_mv 0.5} {start_mv ""} {count ""}} {
 # threshold at or below zero, which the tester reads as 0 mV so that the
 # search moves up the codes.
 proc sweep::probe {temp code} {
-    if {[catch {threshold code$code $code $temp} record options]} {
-        if {[string match "sweep: SW high with FORCE at VDD*" $record]} {
-            puts "probe code $code: SW high with FORCE at VDD, read as 0 mV"
-            return 0.0
-        }
-        return -options $options $record
+    try {
+        set record [threshold code$code $code $temp]
+    } trap {SWEEP HIGH_AT_VDD} {} {
+        puts "probe code $code: SW high with FORCE at VDD, read as 0 mV"
+        return 0.0
     }
     return [dict get $record vsw_mv]
 }
