@@ -178,7 +178,18 @@ code named.
     came on with the halves far from full and drew 24 mA (66 mV of droop).
     The refill is now a current mirror, and each ramp waits until its half
     is sensed full.
-12. In ngspice's control language a failed measure drops every vector of a
+12. The ripple amplitude was first set from the passive array, but the
+    active macro damps the tank, and the rail saw only 10 to 11 mV. The
+    ripple bench now rescales the regulator amplitude from one active run,
+    and the rail sees 14.9 to 15.0 mV at every corner.
+13. The fine sweep of the codes bench restarted 10 mV nearer VDD when it
+    began past the threshold, which overshot a window of 0.6 mV. It now
+    restarts twenty of its own steps nearer VDD over a 1.5 mV window.
+14. After a 20 ns power-up ramp SW stays high for 125 to 144 ns. VBP is
+    dragged up with VFILT while the filter charges, so the lines do not
+    run until VFILT has nearly settled, and the hold latches start in any
+    state. This is not fixed, and row startup stands pending.
+15. In ngspice's control language a failed measure drops every vector of a
     print line, `>` is a redirect, and vectors of an earlier plot are gone
     after `reset`. The benches print one figure a line, use `gt`, and keep
     results in `set` variables between runs.
