@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff ringing sim pending clean
+.PHONY: check test signoff ringing sim crossings pending clean
 
 check: test signoff
 
@@ -28,6 +28,22 @@ ringing:
 # One bench at one corner: make sim BENCH=line CORNER=slow
 sim:
 	signoff sim signoff/andecap.toml $(BENCH) --corner $(CORNER)
+
+# Block benches at the corner crossings, outside CI. Logs in build/crossings.
+CROSSING_CORNERS := slow_high fast_low fast_rc_high slow_rc_low
+CROSSING_BENCHES := doubler line comparator detector array
+
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do \
+	        echo "== $$bench $$corner"; \
+	        signoff sim crossings/crossings.toml $$bench --corner $$corner \
+	            > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	        tail -n 2 build/crossings/$$bench.$$corner.log; \
+	    done; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

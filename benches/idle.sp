@@ -28,20 +28,17 @@ RFRC  FRCS  FORCE 10
 CSW   SW    0 20f
 XMAC  VDD 0 CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW andecap
 
-* Hold latches clear at the operating point, as after a long idle
-.ic v(xmac.xdet.xcomp.hold_a)={vdd} v(xmac.xdet.xcomp.hold_b)={vdd}
-
 * ----------------------------------------------------------------------------
-* Average over 50 clock periods after the filter has settled
+* Average over 100 clock periods after the filter has settled
 * ----------------------------------------------------------------------------
 
 .control
 set num_threads=1
 save v(sw) i(vreg) i(vfrc)
-tran 2p 250n 0 50p
-meas tran ireg avg i(vreg) from=150n to=250n
-meas tran iforce avg i(vfrc) from=150n to=250n
-meas tran swmax max v(sw) from=150n to=250n
+tran 2p 350n 0 50p
+meas tran ireg avg i(vreg) from=150n to=350n
+meas tran iforce avg i(vfrc) from=150n to=350n
+meas tran swmax max v(sw) from=150n to=350n
 let iq = -(ireg + iforce) * 1e6
 echo "iq_ua = $&iq"
 echo "sw_max_v = $&swmax"

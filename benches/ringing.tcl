@@ -9,15 +9,54 @@ set window     400e-9
 set late_from  300e-9
 set decision   1e-9
 
+# Step phases over one clock period, and the droop at which the latency
+# is timed
+set phases     8
+set droop_mv   40.0
+
 # One ring on the bench network, returning its waveform
-proc ring_run {tag circuit t_step title vectors} {
+proc ring_run {tag circuit t_step title vectors {lets ""} {saves ""}} {
     global window
     set t_stop [expr {$t_step + $window}]
     set data   [file join $macro::dir $tag wave.txt]
-    set deck   [macro::deck $title "" $circuit $t_stop 0.1n $vectors \
-        "wrdata $data [join $vectors]"]
+    set control ""
+    if {$lets ne ""} {
+        append control $lets \n
+    }
+    append control "wrdata $data [join $vectors]"
+    set deck [macro::deck $title "" $circuit $t_stop 0.1n [concat $vectors $saves] $control]
     ngspice::run [file join $macro::dir $tag] ring $deck
     return [ngspice::read_wrdata $data [expr {[llength $vectors] + 1}]]
+}
+
+# Crossing of the droop level to the link at half its first peak, and the
+# recovery to the link back under half, or empty strings
+proc latency {times rail link t_step} {
+    global droop_mv window
+    set t_end [expr {$t_step + $window}]
+    set level [expr {[ring::interpolate $times $rail $t_step] - $droop_mv / 1000.0}]
+    set result [dict create set "" release ""]
+    set t_cross [ring::first_crossing $times $rail $t_step $t_end $level fall]
+    if {$t_cross eq ""} {
+        return $result
+    }
+    set peak [tcl::mathfunc::max {*}[ring::window $times $link $t_cross [expr {$t_cross + 6e-9}]]]
+    if {$peak <= 0} {
+        return $result
+    }
+    set t_on [ring::first_crossing $times $link $t_cross $t_end [expr {$peak / 2}]]
+    if {$t_on ne ""} {
+        dict set result set [expr {$t_on - $t_cross}]
+    }
+    set t_back [ring::first_crossing $times $rail $t_cross $t_end $level]
+    if {$t_on ne "" && $t_back ne ""} {
+        set t_off [ring::first_crossing $times $link [expr {max($t_on, $t_back)}] $t_end \
+            [expr {$peak / 2}] fall]
+        if {$t_off ne ""} {
+            dict set result release [expr {$t_off - $t_back}]
+        }
+    }
+    return $result
 }
 
 macro::main {
@@ -35,16 +74,17 @@ macro::main {
         $t_passive [expr {$t_passive + $window}]]
     puts [format "passive: %.2f mV" [expr {1000 * $pp_passive}]]
 
-    # Active rings after the filter has settled. Decisions come every 1 ns,
-    # so the four steps cover four phases of that grid, and each latch leads
-    # twice.
-    set settle [expr {ceil([sweep::hold_time $code] / 2e-9) * 2e-9}]
+    # Active rings after the filter has settled, stepped at even phases of
+    # one clock period
+    set settle [sweep::hold_time $code]
     set level  [expr {$macro::vdd / 2.0}]
+    set period [macro::value $macro::clock_t]
     set results {}
-    foreach phase {0 1 2 3} delay {0 1.25e-9 0.5e-9 1.75e-9} {
-        set t_step [expr {$settle + $delay}]
+    for {set phase 0} {$phase < $phases} {incr phase} {
+        set t_step  [expr {$settle + $phase * $period / $phases}]
         set circuit "[macro::supply $t_step]\n[macro::pins $code 0 {}]"
-        set wave [ring_run phase$phase $circuit $t_step "active ring, phase $phase" {v(vdd) v(sw)}]
+        set wave [ring_run phase$phase $circuit $t_step "active ring, phase $phase" \
+            {v(vdd) v(sw) link} "let link = [macro::link_current]" [macro::link_saves]]
         set times  [dict get $wave time]
         set rail   [dict get $wave v(vdd)]
         set sw     [dict get $wave v(sw)]
@@ -52,6 +92,7 @@ macro::main {
         set pp [ring::peak_to_peak $times $rail $t_step [expr {$t_step + $window}]]
         set late [ring::toggles $times $sw [expr {$t_step + $late_from}] \
             [expr {$t_step + $window}] $level]
+        set timing [latency $times $rail [dict get $wave link] $t_step]
 
         # Rail step across the first decision, against the passive ring at
         # the same time after the step
@@ -68,10 +109,15 @@ macro::main {
             set step_mv [expr {1000 * ([lindex $gap 1] - [lindex $gap 0])}]
         }
         set db [ring::suppression_db $pp_passive $pp]
-        puts [format "phase %d: %.2f mV, %.2f dB, %d late toggles, first SW %.2f ns after step, rail step %.1f mV" \
+        set shown {}
+        foreach edge {set release} {
+            set value [dict get $timing $edge]
+            lappend shown [expr {$value eq "" ? "none" : [format "%.2f ns" [expr {1e9 * $value}]]}]
+        }
+        puts [format "phase %d: %.2f mV, %.2f dB, %d late toggles, first SW %.2f ns after step, rail step %.1f mV, latency set %s, release %s" \
             $phase [expr {1000 * $pp}] $db $late \
-            [expr {$first eq "" ? -1 : 1e9 * ($first - $t_step)}] $step_mv]
-        lappend results [list $db $pp $late $step_mv]
+            [expr {$first eq "" ? -1 : 1e9 * ($first - $t_step)}] $step_mv {*}$shown]
+        lappend results [list $db $pp $late $step_mv $timing]
     }
 
     # Worst phase
@@ -86,4 +132,12 @@ macro::main {
     macro::figure pp_passive_mv [expr {1000 * $pp_passive}] %.2f
     macro::figure pp_active_mv [expr {1000 * [lindex $worst 1]}] %.2f
     macro::figure step_mv [lindex $worst 3] %.2f
+    foreach edge {set release} {
+        set value [dict get [lindex $worst 4] $edge]
+        if {$value eq ""} {
+            puts "worst phase: no $edge latency, the link did not act"
+        } else {
+            macro::figure latency_${edge}_ns [expr {1e9 * $value}] %.3f
+        }
+    }
 }

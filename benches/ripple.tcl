@@ -41,7 +41,7 @@ macro::main {
     puts [format "rail gain %.2f, regulator amplitude %.3f mV" $gain $amplitude_mv]
 
     # Active macro, ripple from the end of the filter hold
-    set settle [expr {ceil([sweep::hold_time $code] / 2e-9) * 2e-9}]
+    set settle [sweep::hold_time $code]
     set t_stop [expr {$settle + $duration}]
     set circuit [active_circuit $code $amplitude_mv $settle]
     lassign [ripple_run active $circuit $t_stop {v(vdd) v(sw)}] rail_mv data

@@ -4,7 +4,7 @@
 
 .subckt andecap VDD VSS CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW
 
-XDET   VDD VSS CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW SWB andecap_detector
-XARR   SW VDD VSS andecap_array
+XDET   VDD VSS CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW DUMP IBA andecap_detector
+XARR   SW DUMP IBA VDD VSS andecap_array
 
 .ends andecap

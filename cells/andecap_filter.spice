@@ -2,17 +2,19 @@
 * andecap_filter.spice  Trimmed RC low-pass and line bias
 * ----------------------------------------------------------------------------
 
-.subckt andecap_filter VDD VFILT CODE4 CODE3 CODE2 CODE1 CODE0 SWB IBIAS VBN VBP VSS
+.subckt andecap_filter VDD VFILT CODE4 CODE3 CODE2 CODE1 CODE0 SWB IBIAS VBN VBP IBA VSS
 
 * ----------------------------------------------------------------------------
 * Resistor bank
 * ----------------------------------------------------------------------------
 
+* Base segment in high-resistance poly, whose resistance moves 4 % from
+* 27 C to 105 C against 9 % for a triode PMOS
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=6.4
+
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is a tenth of
-* the base, so the top step stays under 8 mV, and the base is set for
-* 85 mV of I*R at code 31 against the detector's offset of about -9 mV.
-XRB   VFILT VSS   VDD VDD sky130_fd_pr__pfet_01v8 w=15.14 l=1 ad=4.39 as=4.39 pd=30.86 ps=30.86
+* the base, so the top step stays under 8 mV.
 XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.51  l=1 ad=0.44 as=0.44 pd=3.60 ps=3.60
 XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.03  l=1 ad=0.88 as=0.88 pd=6.64 ps=6.64
 XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.06  l=1 ad=1.76 as=1.76 pd=12.70 ps=12.70
@@ -21,6 +23,25 @@ XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=24.22 l=1 ad=7.02 as=7.02 pd
 
 * Hysteresis segment, on while SW is asserted
 XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.51  l=1 ad=0.44 as=0.44 pd=3.60 ps=3.60
+
+* ----------------------------------------------------------------------------
+* Start-up assist
+* ----------------------------------------------------------------------------
+
+* The filter settles with R*C (17 to 44 ns over the codes), too slowly to
+* reach its level within 100 ns of power-up. TIMER rises with VDD through
+* its MIM and drains through 40 kohm of poly, which holds XST on for about
+* 30 ns after the ramp. XST charges the 40 pF at about 7 mA. Nothing draws
+* current once TIMER is at VSS.
+XCT   TIMER VDD   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRT   TIMER VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XTIP  STARTB TIMER VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTIN  STARTB TIMER VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST   VFILT STARTB VDD  VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* IBIAS alone charges the bias decoupling in about 100 ns, so XSB adds
+* several times IBIAS while XST is on
+XSB   IBIAS STARTB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Filter capacitor
@@ -55,11 +76,22 @@ XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCBN  VBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ----------------------------------------------------------------------------
+* Array bias
+* ----------------------------------------------------------------------------
+
+* IBA, twice IBIAS, meters the array's link and refill
+XNA1  IBA   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA2  IBA   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
 CWF   VFILT VSS 20f
 CWBP  VBP   VSS 10f
 CWBN  VBN   VSS 10f
+CWTM  TIMER VSS 2f
+CWST  STARTB VSS 5f
+CWBA  IBA   VSS 10f
 
 .ends andecap_filter

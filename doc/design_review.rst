@@ -39,7 +39,7 @@ The faults of the first review are listed below.
      - Series link S3 rate-limited to about 30 mA at slow, so one decision
        moves only part of the charge and the detector ends the dump.
      - ``array`` bench (rail step per decision, peak-to-peak against delay)
-       and ``ringing`` (rail step across the first decision). See 5.
+       and ``ringing`` (rail step across the first decision). See 6.
    * - DR2
      - An unlimited return to parallel droops the rail by 65 to 130 mV and
        retriggers the detector every 10 to 15 ns.
@@ -47,14 +47,14 @@ The faults of the first review are listed below.
      - Current-limited refill, then S1 and S2 ramped on slowly once each
        half is sensed full.
      - ``array`` (return droop after one pulse), ``ringing`` (late_toggles).
-       See 5.
+       See 6.
    * - DR3
      - With the pull-up referenced to the line's own supply, the line
        follows VDD by under 0.6 ps/mV, possibly with the wrong sign.
      - serious
      - Pull-up starved by pfet_01v8_lvt at VBP from a replica diode on
        VFILT, pull-down starved at VBN.
-     - ``line`` bench at tt, slow and fast. See 5.
+     - ``line`` bench at tt, slow and fast. See 6.
    * - DR4
      - A latency window of 2.5 to 4.5 ns lands the dump up to 1.2 ns late.
      - serious
@@ -185,7 +185,7 @@ listed below.
      - Lines of 0.5 ns at 0.35 V of overdrive fall below 1.5 ps/mV.
      - moderate
      - Replica at about 0.3 V of overdrive and lines of 0.54 to 0.93 ns.
-     - ``line`` at three corners. See 5.
+     - ``line`` at three corners. See 6.
    * - R3.6
      - A fixed 115 ns hold is five time constants only near code 22. At the
        top code the threshold reads up to 4 mV low.
@@ -198,7 +198,85 @@ listed below.
      - Measured rates and bench times are kept in the design notes.
      - Design notes, simulation cost.
 
-5 Results
+5 Review of the latency revision
+================================
+
+The first cut missed the ringing row by latency. The plan was revised with
+a doubled clock, shorter lines, a fast supply path for the variable line,
+one set-reset state written by every decision, an early dump output and a
+metered series link, and was read again in the same way. The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR12
+     - A fixed short non-overlap on both edges pulls both halves back
+       through about 5 ohm in 0.5 ns, drooping the rail by about 150 mV.
+     - serious
+     - The fixed non-overlap applies to the dump edge only. The return keeps
+       the metered refill, and S1 and S2 close once each half is sensed
+       full.
+     - ``array`` with 0.5, 2 and 5 ns pulses and a second SW rise 5 ns into
+       the return.
+   * - DR13
+     - Once the variable line lags by more than the shortest CLKD gap, a
+       latch compares edges of different launches and clears SW in the
+       deepest droop.
+     - serious
+     - Pull-up current floor, matched in both lines.
+     - ``detector`` with VDD 50 to 300 mV below VFILT, ``line`` (lag
+       against droop).
+   * - DR14
+     - A rail-driven link current spreads at least 1.5:1 over the corners
+       against a 25 to 32 mA window.
+     - serious
+     - IBA from the filter's mirror meters the link and the refill.
+     - ``array`` at tt, slow, fast, ss 1.98 V and ff 1.62 V.
+   * - DR15
+     - With every decision writing the state, SW chatters between the two
+       latches' thresholds.
+     - serious
+     - Fast hysteresis in the detector, wider than the latches' spread.
+     - ``offset`` (each latch's threshold per sample), ``comparator``
+       (hysteresis).
+   * - DR16
+     - The first cut drifted +13 mV at 105 C with the code held.
+     - serious
+     - Base segment in high-resistance poly, re-measured with the new
+       detector.
+     - ``held`` at -40 and 105 C.
+   * - DR17
+     - Opening S2 takes about 0.6 ns at slow before S3 may close.
+     - moderate
+     - DUMP from the comparator starts opening S1 and S2 ahead of SW.
+     - ``array`` at slow, ``ringing`` (latency from the 40 mV crossing to
+       the link at half current).
+   * - DR18
+     - The doubled edge rate brings the quiescent current near 375 uA.
+     - moderate
+     - Every clocked node budgeted by C*V*f, total held to 360 uA.
+     - ``idle``.
+   * - DR19
+     - A stopped clock freezes SW, and the array stays in series.
+     - moderate
+     - The set-reset state clears when no constant edge has come for about
+       3 ns.
+     - ``startup`` (clock stopped while SW is high, power-up with CLK held
+       low).
+   * - DR20
+     - The bench table's CPU estimate had grown past CI's aim.
+     - moderate
+     - Measured bench times kept in the design notes.
+     - Design notes, simulation cost.
+
+6 Results
 =========
 
 The results of the runs named above are listed below. Every figure comes

@@ -17,6 +17,10 @@ namespace eval macro {
     variable force_r     10
     variable pin_r       1k
     variable ibias       10u
+
+    # Series link devices of the array: instance, model, sign of the drain
+    # current in the dump direction
+    variable link_devices {}
 }
 
 # ----------------------------------------------------------------------------
@@ -68,15 +72,17 @@ proc macro::include_lines {temp} {
 
 # Package, other on-chip capacitance and load step. With t_step empty
 # the load stays off. A ripple of {amplitude frequency delay} rides on the
-# regulator.
-proc macro::supply {t_step {ripple ""}} {
+# regulator, or the regulator follows the PWL points of regulator.
+proc macro::supply {t_step {ripple ""} {regulator ""}} {
     variable package_r
     variable package_l
     variable other_c
     variable step_ma
     variable step_edge
     set lines {}
-    if {$ripple eq ""} {
+    if {$regulator ne ""} {
+        lappend lines "VREG  REG  0 PWL([join $regulator])"
+    } elseif {$ripple eq ""} {
         lappend lines "VREG  REG  0 {vdd}"
     } else {
         lassign $ripple amplitude frequency delay
@@ -129,10 +135,6 @@ proc macro::pins {code test force_pwl} {
     lappend lines "CSW   SW 0 20f"
     lappend lines "XMAC  VDD 0 CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW andecap"
 
-    # The operating point is found with the clock still, where both hold
-    # latches could start in the dump state and the run would begin with a
-    # refill of the array. Both are started clear, as after a long idle.
-    lappend lines ".ic v(xmac.xdet.xcomp.hold_a)={vdd} v(xmac.xdet.xcomp.hold_b)={vdd}"
     return [join $lines \n]
 }
 
@@ -145,6 +147,24 @@ proc macro::passive {} {
         }
     }
     return [join $lines \n]
+}
+
+# Current through the array's series link, as an expression of the saved
+# device currents
+proc macro::link_saves {} {
+    set saves {}
+    foreach device $macro::link_devices {
+        lappend saves "@m.xmac.xarr.[lindex $device 0].m[lindex $device 1]\[id\]"
+    }
+    return $saves
+}
+
+proc macro::link_current {} {
+    set terms {}
+    foreach device $macro::link_devices save [link_saves] {
+        lappend terms "[lindex $device 2]$save"
+    }
+    return [join $terms " "]
 }
 
 proc macro::value {text} {

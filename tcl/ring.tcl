@@ -123,10 +123,15 @@ proc ring::toggles {times values t_from t_to level} {
     return $count
 }
 
-# First upward crossing of level inside the window, interpolated, or an
-# empty string when there is none
-proc ring::first_crossing {times values t_from t_to level} {
+# First crossing of level inside the window, interpolated, or an empty
+# string when there is none. direction is rise or fall.
+proc ring::first_crossing {times values t_from t_to level {direction rise}} {
     number "ring crossing level" $level
+    switch -- $direction {
+        rise { set sign 1 }
+        fall { set sign -1 }
+        default { error "ring: crossing direction must be rise or fall, got \"$direction\"" }
+    }
     window $times $values $t_from $t_to
     set previous_time  ""
     set previous_value ""
@@ -137,7 +142,9 @@ proc ring::first_crossing {times values t_from t_to level} {
         if {$time > $t_to} {
             break
         }
-        if {$previous_value ne "" && $previous_value <= $level && $value > $level} {
+        if {$previous_value ne ""
+                && $sign * $previous_value <= $sign * $level
+                && $sign * $value > $sign * $level} {
             return [expr {$previous_time + ($level - $previous_value)
                 * ($time - $previous_time) / ($value - $previous_value)}]
         }

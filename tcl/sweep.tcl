@@ -16,6 +16,7 @@ namespace eval sweep {
     variable guard        0.2e-9
     variable steps        40
     variable restarts     4
+    variable max_step     0.1e-9
 }
 
 # Filter drop I*R alone
@@ -31,12 +32,15 @@ proc sweep::expected_mv {code} {
 }
 
 # Five filter time constants at the expected resistance, and never less
-# than 60 ns so that the bias and the latch have settled
+# than 60 ns so that the bias and the latch have settled. The hold is a
+# whole number of clock periods, so every FORCE step meets the decisions
+# at the same phase whatever the code.
 proc sweep::hold_time {code} {
     variable filter_c
     variable line_current
-    set tau [expr {[drop_mv $code] * 1e-3 / $line_current * $filter_c}]
-    return [expr {max(5 * $tau, 60e-9)}]
+    set tau    [expr {[drop_mv $code] * 1e-3 / $line_current * $filter_c}]
+    set period [macro::value $macro::clock_t]
+    return [expr {ceil(max(5 * $tau, 60e-9) / $period) * $period}]
 }
 
 # ----------------------------------------------------------------------------
@@ -48,6 +52,7 @@ proc sweep::once {tag code temp start_mv step_mv count} {
     variable step_edge
     variable first_edge
     variable guard
+    variable max_step
     set vdd $macro::vdd
 
     set hold    [hold_time $code]
@@ -73,7 +78,7 @@ proc sweep::once {tag code temp start_mv step_mv count} {
 
     set circuit [macro::supply ""]\n[macro::pins $code 1 [join $pwl]]
     set deck [macro::deck "andecap FORCE sweep, code $code" $temp $circuit \
-        $t_stop 0.1n {v(sw) v(vdd) v(xmac.xdet.vfilt)} $control]
+        $t_stop $max_step {v(sw) v(vdd) v(xmac.xdet.vfilt)} $control]
     set results [ngspice::run [file join $macro::dir $tag] sweep $deck]
 
     set levels {}

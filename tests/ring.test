@@ -225,4 +225,16 @@ test ring-5.6 {empty record} -body {
     ring::first_crossing {} {} 0 3 1.0
 } -returnCodes error -match glob -result {*need at least 2 points*}
 
+test ring-5.7 {first falling crossing, interpolated} -body {
+    ring::first_crossing {0 1 2 3 4 5} {2 2 0 2 0 2} 0 5 1.5 fall
+} -result 1.25
+
+test ring-5.8 {a rising crossing is skipped when falling is asked} -body {
+    ring::first_crossing {0 1 2 3 4 5} {0 2 2 2 0 2} 0 5 1.0 fall
+} -result 3.5
+
+test ring-5.9 {unknown direction} -body {
+    ring::first_crossing {0 1 2 3} {0 1 0 1} 0 3 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
 cleanupTests

@@ -1,0 +1,65 @@
+* Andecap detector under deep droops
+
+.include $ROOT/cells/andecap_detector.spice
+
+* ----------------------------------------------------------------------------
+* Detector on a stepped rail, code 16
+* ----------------------------------------------------------------------------
+
+* The rail steps down by DEPTH in 0.5 ns at 100 ns and back at 110 ns.
+* VFILT holds its level through the 23 ns filter, so VDD sits DEPTH below
+* the level it had, and every decision in the step must keep SW set.
+.subckt droop SW depth=50m
+VRAIL VR    0 PWL(0 {vdd} 100n {vdd} 100.5n {vdd - depth} 110n {vdd - depth} 110.5n {vdd})
+RRAIL VR    VDD 0.5
+CRAIL VDD   0 20p
+VCLK  CLKS  0 PULSE(0 {vdd} 0 100p 100p 0.9n 2n)
+RCLK  CLKS  CLK 200
+IBIAS VDD   IBIAS 10u
+CBIAS IBIAS 0 0.5p
+VHIGH HIGH  0 {vdd}
+RC4   HIGH  CODE4 1k
+RC3   0     CODE3 1k
+RC2   0     CODE2 1k
+RC1   0     CODE1 1k
+RC0   0     CODE0 1k
+RTEST 0     TEST 1k
+RFRC  HIGH  FORCE 10
+CSW   SW    0 30f
+CDUMP DUMP  0 20f
+XDET  VDD 0 CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW DUMP IBA andecap_detector
+RIBA  VDD   IBA 10k
+.ends droop
+
+XD50  SW50  droop depth=50m
+XD100 SW100 droop depth=100m
+XD200 SW200 droop depth=200m
+XD300 SW300 droop depth=300m
+
+* ----------------------------------------------------------------------------
+* First set and the lowest SW after it
+* ----------------------------------------------------------------------------
+
+* SW must be set within 3 ns of the step and stay above VDD/2 from 1 ns
+* after its first rise to 6 ns into the step.
+.control
+set num_threads=1
+save v(sw50) v(sw100) v(sw200) v(sw300) v(xd50.vdd) v(xd100.vdd) v(xd200.vdd) v(xd300.vdd)
+tran 2p 112n 0 20p
+set held = 1
+foreach depth 50 100 200 300
+  let half = v(xd{$depth}.vdd)[0] / 2
+  meas tran sw_first_{$depth} when v(sw{$depth})=$&half rise=1 from=100n
+  let delay = (sw_first_{$depth} - 100n) * 1e9
+  let from = sw_first_{$depth} + 1n
+  meas tran sw_low_{$depth} min v(sw{$depth}) from=$&from to=106n
+  let margin = sw_low_{$depth} - v(xd{$depth}.vdd)[length(time) - 1] / 2
+  echo "set_delay_{$depth}mv_ns = $&delay"
+  echo "sw_low_{$depth}mv_v = $&sw_low_{$depth}"
+  if $&margin lt 0 or $&delay gt 3
+    set held = 0
+  end
+end
+echo "sw_held = $held"
+.endc
+.end
