@@ -8,8 +8,8 @@ XFILT  VDD VFILT CODE4 CODE3 CODE2 CODE1 CODE0 SWB IBIAS VBN VBP IBA VSS andecap
 XDBL   CLK CLKD VDD VSS andecap_doubler
 
 * Constant line on VFILT, variable line on VDD or FORCE
-XLCON  CLKD CKP CKN VFILT VFILT VSS  VBN VBP VDD VSS andecap_delay_line
-XLVAR  CLKD INP INN VDD   FORCE TEST VBN VBP VDD VSS andecap_delay_line
+XLCON  CLKD CKP CKN VFILT VFILT VSS  VBP VDD VSS andecap_delay_line
+XLVAR  CLKD INP INN VDD   FORCE TEST VBP VDD VSS andecap_delay_line
 
 XCOMP  CKP CKN INP INN SW SWB DUMP VDD VSS andecap_comparator
 

@@ -57,22 +57,24 @@ XCF4  VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 * ----------------------------------------------------------------------------
 
 * NMOS diode and a 4x sink (40 uA), the static part of the filter current
-* that keeps V_SW up when the clock stops
+* that keeps V_SW up when the clock stops. Half of it flows through the
+* replica.
 XND   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS1  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS2  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS3  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS4  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS3  VFILT VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNS4  VFILT VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias line low-pass, about 9 ns with its decoupling
 XRBN  IBIAS VBN   VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
-* Replica diode hung from VFILT, twice a starving device at twice its
-* current, so VBP sits about 0.3 V of overdrive below VFILT
-XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* Replica diode hung from VFILT, the starving devices' type and length, so
+* each starving device carries two thirds of the replica's 20 uA and sits
+* near threshold, where its current follows VL - VFILT most steeply
+XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Bias decoupling
-XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 XCBN  VBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ----------------------------------------------------------------------------
