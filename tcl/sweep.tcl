@@ -4,11 +4,11 @@
 
 namespace eval sweep {
     # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset
-    variable law_top_mv    85.0
+    variable law_top_mv    78.0
     variable law_ratio     0.100
-    variable law_offset_mv -9.0
+    variable law_offset_mv 0.0
     variable filter_c     40e-12
-    variable line_current 69e-6
+    variable line_current 57e-6
 
     variable step_hold    4e-9
     variable step_edge    0.1e-9
