@@ -46,20 +46,56 @@ XD300 SW300 droop depth=300m
 set num_threads=1
 save v(sw50) v(sw100) v(sw200) v(sw300) v(xd50.vdd) v(xd100.vdd) v(xd200.vdd) v(xd300.vdd)
 tran 2p 112n 0 20p
-set held = 1
-foreach depth 50 100 200 300
-  let half = v(xd{$depth}.vdd)[0] / 2
-  meas tran sw_first_{$depth} when v(sw{$depth})=$&half rise=1 from=100n
-  let delay = (sw_first_{$depth} - 100n) * 1e9
-  let from = sw_first_{$depth} + 1n
-  meas tran sw_low_{$depth} min v(sw{$depth}) from=$&from to=106n
-  let margin = sw_low_{$depth} - v(xd{$depth}.vdd)[length(time) - 1] / 2
-  echo "set_delay_{$depth}mv_ns = $&delay"
-  echo "sw_low_{$depth}mv_v = $&sw_low_{$depth}"
-  if $&margin lt 0 or $&delay gt 3
-    set held = 0
-  end
+let held = 1
+
+let half = v(xd50.vdd)[0] / 2
+meas tran first when v(sw50)=$&half rise=1 from=100n
+let delay = (first - 100n) * 1e9
+let from = first + 1n
+meas tran low min v(sw50) from=$&from to=106n
+let margin = low - half
+if margin lt 0 or delay gt 3
+  let held = 0
 end
-echo "sw_held = $held"
+echo "set_delay_50mv_ns = $&delay"
+echo "sw_low_50mv_v = $&low"
+
+let half = v(xd100.vdd)[0] / 2
+meas tran first when v(sw100)=$&half rise=1 from=100n
+let delay = (first - 100n) * 1e9
+let from = first + 1n
+meas tran low min v(sw100) from=$&from to=106n
+let margin = low - half
+if margin lt 0 or delay gt 3
+  let held = 0
+end
+echo "set_delay_100mv_ns = $&delay"
+echo "sw_low_100mv_v = $&low"
+
+let half = v(xd200.vdd)[0] / 2
+meas tran first when v(sw200)=$&half rise=1 from=100n
+let delay = (first - 100n) * 1e9
+let from = first + 1n
+meas tran low min v(sw200) from=$&from to=106n
+let margin = low - half
+if margin lt 0 or delay gt 3
+  let held = 0
+end
+echo "set_delay_200mv_ns = $&delay"
+echo "sw_low_200mv_v = $&low"
+
+let half = v(xd300.vdd)[0] / 2
+meas tran first when v(sw300)=$&half rise=1 from=100n
+let delay = (first - 100n) * 1e9
+let from = first + 1n
+meas tran low min v(sw300) from=$&from to=106n
+let margin = low - half
+if margin lt 0 or delay gt 3
+  let held = 0
+end
+echo "set_delay_300mv_ns = $&delay"
+echo "sw_low_300mv_v = $&low"
+
+echo "sw_held = $&held"
 .endc
 .end

@@ -18,10 +18,10 @@ XFILT VDD VFILT HIGH LOW LOW LOW LOW HIGH IBIAS VBN VBP IBA 0 andecap_filter
 RIBA  VDD   IBA 10k
 XLCON CLKD CKP CKN VFILT VFILT 0   VBP VDD 0 andecap_delay_line
 XLVAR CLKD INP INN VDD   VDD   LOW VBP VDD 0 andecap_delay_line
-XCOMP CKP CKN INP INN SW SWB VDD 0 andecap_comparator
+XCOMP CKP CKN INP INN SW SWB DUMP VDD 0 andecap_comparator
+CDUMP DUMP  0 20f
 CSW   SW    0 20f
 CSWB  SWB   0 20f
-.ic v(xcomp.hold_a)={vdd} v(xcomp.hold_b)={vdd}
 
 * ----------------------------------------------------------------------------
 * Gaps between CLKD edges, line output swing, doubler current

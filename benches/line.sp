@@ -22,10 +22,10 @@ RIBA  VDD   IBA 10k
 VPROB VFILT VFC 0
 XLCON CLKD CKP CKN VFC VFC 0    VBP VDD 0 andecap_delay_line
 XLVAR CLKD INP INN VDD FORCE TEST VBP VDD 0 andecap_delay_line
-XCOMP CKP CKN INP INN SW SWB VDD 0 andecap_comparator
+XCOMP CKP CKN INP INN SW SWB DUMP VDD 0 andecap_comparator
+CDUMP DUMP  0 20f
 CSW   SW    0 20f
 CSWB  SWB   0 20f
-.ic v(xcomp.hold_a)={vdd} v(xcomp.hold_b)={vdd}
 
 * FORCE follows VFILT less a stepped droop, through the 10 ohm tester source
 VSTEP STEP  0 PWL(0 0 50n 0 50.01n 0.01 56n 0.01 56.01n -0.01 62n -0.01

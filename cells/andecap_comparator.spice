@@ -1,117 +1,192 @@
 * ----------------------------------------------------------------------------
-* andecap_comparator.spice  Both-edge phase comparator with SW drivers
+* andecap_comparator.spice  Edge arbiters writing one SR state
 * ----------------------------------------------------------------------------
 
-.subckt andecap_comparator CKP CKN INP INN SW SWB VDD VSS
+.subckt andecap_comparator CKP CKN INP INN SW SWB DUMP VDD VSS
 
 * ----------------------------------------------------------------------------
-* Latch A, rising CLK edge
+* Arbiter A, rising CKP against rising INP
 * ----------------------------------------------------------------------------
 
-* StrongARM with its tail split between the constant edge (CKP) and the
-* variable edge (INP), so the latch arbitrates which one rose first. INP
-* first pulls RESET_A_N low, CKP first pulls SET_A_N low. A tail clocked by
-* CKP alone samples INP against INN some 70 ps late at tt, because the late
-* crossing of the inputs overturns the decision until it has regenerated.
-* The split cell is mirror-symmetric, so both pins carry equal loads and the
-* systematic offset stays within a few ps. Drain precharge clears the
-* internal nodes between decisions, so no decision carries over.
+* A StrongARM whose tail opens on the constant edge and whose pair compares
+* CKP (set side) with INP (reset side). A variable edge that came first
+* has its gate fully up when the tail opens, so the reset side wins, and a
+* late one loses to CKP. The tail closes as soon as CKP falls, so the
+* decision is released at once and can never be overturned by a variable
+* pin that is still high. The precharge also follows CKP alone, because a
+* variable pin that falls first would otherwise reopen the other side. INP
+* carries dummies of the tail and precharge gates, so the pins stay matched.
 
-* Split tail
-XATS  TAIL_A    CKP       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-XATR  TAIL_A    INP       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
+* Tail, and a wide foot that adds little series resistance
+XAT   TAIL_A    CKP       FOOT_A    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAF   FOOT_A    OK        VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
-* Input pair, long for matching
-XAIS  DRAIN_AS  CKP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XAIR  DRAIN_AR  INP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
+* Input pair, small so that each pin stays near 12 fF
+XAIS  DRAIN_AS  CKP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAIR  DRAIN_AR  INP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Regenerative pair
-XANS  SET_A_N   RESET_A_N DRAIN_AS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XANR  RESET_A_N SET_A_N   DRAIN_AR  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XAPS  SET_A_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+* Regenerative pair, NMOS as wide as the input pair
+XANS  SET_A_N   RESET_A_N DRAIN_AS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XANR  RESET_A_N SET_A_N   DRAIN_AR  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAPS  SET_A_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 
-* Precharge, cross-gated. Each output is held by the other side's edge, so
-* no output can fall while one pin of the pair is still high after the
-* falling edges.
-XAQS  SET_A_N   INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
+* Precharge, sized to finish inside the 0.25 ns low phase
+XAQS  SET_A_N   CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XADS  DRAIN_AS  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XADR  DRAIN_AR  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Drain precharge, so that no decision leaves charge for the next. Each
-* path needs both pins low, so it never fights an evaluation.
-XADS1 DRAIN_AS  CKP       PRE_AS    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XADS2 PRE_AS    INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XADR1 DRAIN_AR  INP       PRE_AR    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XADR2 PRE_AR    CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* Dummies of the tail and precharge gates, equal in gate area
+XATD  VSS       INP       VSS       VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XAQD  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XADD  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* Latch B, falling CLK edge
-* ----------------------------------------------------------------------------
-
-* Same cell on the complementary outputs (CKN against INN)
-
-* Split tail
-XBTS  TAIL_B    CKN       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-XBTR  TAIL_B    INN       VSS       VSS sky130_fd_pr__nfet_01v8 w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
-
-* Input pair, long for matching
-XBIS  DRAIN_BS  CKN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-XBIR  DRAIN_BR  INN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=3   l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58
-
-* Regenerative pair
-XBNS  SET_B_N   RESET_B_N DRAIN_BS  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XBNR  RESET_B_N SET_B_N   DRAIN_BR  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XBPS  SET_B_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XBPR  RESET_B_N SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-
-* Precharge, cross-gated
-XBQS  SET_B_N   INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-XBQR  RESET_B_N CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58
-
-* Drain precharge
-XBDS1 DRAIN_BS  CKN       PRE_BS    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XBDS2 PRE_BS    INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XBDR1 DRAIN_BR  INN       PRE_BR    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XBDR2 PRE_BR    CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+* Release on clock loss, since a stopped clock can hold CKP high (minimum size)
+XAKS  SET_A_N   OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAKR  RESET_A_N OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* Hold latches
+* Arbiter B, rising CKN against rising INN
 * ----------------------------------------------------------------------------
 
-* One NAND latch for each StrongARM. HOLD_x is low while latch x last saw
-* the variable line slower.
-XAP1  SLOW_A    SET_A_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAP2  SLOW_A    HOLD_A    VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAN1  SLOW_A    SET_A_N   STK_A1 VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAN2  STK_A1    HOLD_A    VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAP3  HOLD_A    RESET_A_N VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAP4  HOLD_A    SLOW_A    VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAN3  HOLD_A    RESET_A_N STK_A2 VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAN4  STK_A2    SLOW_A    VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Tail, and a wide foot that adds little series resistance
+XBT   TAIL_B    CKN       FOOT_B    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBF   FOOT_B    OK        VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
-XBP1  SLOW_B    SET_B_N   VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBP2  SLOW_B    HOLD_B    VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBN1  SLOW_B    SET_B_N   STK_B1 VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBN2  STK_B1    HOLD_B    VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBP3  HOLD_B    RESET_B_N VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBP4  HOLD_B    SLOW_B    VDD    VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBN3  HOLD_B    RESET_B_N STK_B2 VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBN4  STK_B2    SLOW_B    VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Input pair, small so that each pin stays near 12 fF
+XBIS  DRAIN_BS  CKN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBIR  DRAIN_BR  INN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* Regenerative pair, NMOS as wide as the input pair
+XBNS  SET_B_N   RESET_B_N DRAIN_BS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBNR  RESET_B_N SET_B_N   DRAIN_BR  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBPS  SET_B_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XBPR  RESET_B_N SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* Precharge, sized to finish inside the 0.25 ns low phase
+XBQS  SET_B_N   CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XBQR  RESET_B_N CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XBDS  DRAIN_BS  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBDR  DRAIN_BR  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Dummies of the tail and precharge gates, equal in gate area
+XBTD  VSS       INN       VSS       VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XBQD  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBDD  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Release on clock loss, since a stopped clock can hold CKN high (minimum size)
+XBKS  SET_B_N   OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBKR  RESET_B_N OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ----------------------------------------------------------------------------
-* Output drivers
+* SR state
 * ----------------------------------------------------------------------------
 
-* SW is set when either latch saw the variable line slower and cleared only
-* when both saw it faster, so the two latches give one threshold, the lower.
-XWP1  SW        HOLD_A    VDD    VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XWP2  SW        HOLD_B    VDD    VDD sky130_fd_pr__pfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XWN1  SW        HOLD_A    STK_W  VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XWN2  STK_W     HOLD_B    VSS    VSS sky130_fd_pr__nfet_01v8 w=4   l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+* Either arbiter writes the one state node, so SW follows the latest
+* decision. A reset output pulls STATE_N up at once, and a set output pulls
+* it down through one small inverter, so the arbiters carry light and equal
+* loads. A weak keeper holds the state between decisions. A decision still
+* held by the other arbiter is released as its constant pin falls, which
+* is also when the new decision starts.
 
-* SWB for the hysteresis segment
-XWBP  SWB       SW        VDD    VDD sky130_fd_pr__pfet_01v8 w=2   l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XWBN  SWB       SW        VSS    VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+* Set inverters, light so that the arbiter decides fast
+XSAP  SET_A     SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XSAN  SET_A     SET_A_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XSBP  SET_B     SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XSBN  SET_B     SET_B_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* Dummy gates, so that each set output carries the load of its reset output
+XSDA  VDD       SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XSDB  VDD       SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+
+* Writes, wide because STATE_N drives both output stages
+XWRA  STATE_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XWRB  STATE_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XWSA  STATE_N   SET_A     VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+XWSB  STATE_N   SET_B     VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+
+* Clear on clock loss, once both arbiters are released. Both keeper nodes
+* are driven, because one weak device alone stalls against the keeper at
+* slow and cold.
+XCLP  STATE_N   OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XCLN  STATE     OK_N      VSS       VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* Keeper, with a long feedback inverter that every write overpowers
+XKSP  STATE     STATE_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKSN  STATE     STATE_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKFP  STATE_N   STATE     VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKFN  STATE_N   STATE     VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Outputs
+* ----------------------------------------------------------------------------
+
+* Output stages. DUMP carries the lighter load, so it leads SW on both edges.
+XDP   DUMP      STATE_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XDN   DUMP      STATE_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=2.5  l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+XWP   SW        STATE_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=5    l=0.15 ad=1.45  as=1.45  pd=10.6 ps=10.6
+XWN   SW        STATE_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+
+* SWB for the filter's hysteresis segment, a few fF
+XWCP  SWB       SW        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24  as=0.24  pd=2.26 ps=2.26
+XWCN  SWB       SW        VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Hysteresis loads
+* ----------------------------------------------------------------------------
+
+* While SW is high a gate load hangs on each variable pin, so its edges come
+* a few ps later and the rail must recover further to clear. The constant
+* pins carry the same load behind a switch that never closes, so all four
+* pins match at rest. The load PMOS is inverted below about 1.2 V, the part
+* of the edge that the arbiters see.
+XHAS  INP       SW        HYS_A     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+XHAC  VDD       HYS_A     VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
+XHBS  INN       SW        HYS_B     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+XHBC  VDD       HYS_B     VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
+
+* Matched dummies
+XHCS  CKP       VSS       DUMMY_A   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+XHCC  VDD       DUMMY_A   VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
+XHDS  CKN       VSS       DUMMY_B   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+XHDC  VDD       DUMMY_B   VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
+
+* ----------------------------------------------------------------------------
+* Clock-loss clear
+* ----------------------------------------------------------------------------
+
+* Two charge pumps in antiphase keep KEEP high while constant edges come.
+* Each pump fills while one constant pin is low and empties into KEEP while
+* the other is low. Without edges KEEP leaks away in about 3 ns, OK falls,
+* both arbiters are released and the state is cleared. One pump stays on
+* KEEP whichever way the clock stops, so the clear time does not depend on
+* the stop level.
+XKP1  PUMP_P    CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP2  KEEP      CKP       PUMP_P    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP3  PUMP_N    CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKP4  KEEP      CKN       PUMP_N    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Matched dummies
+XKD1  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKD2  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKD3  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKD4  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Pump and hold capacitors, about 5 fF each
+XKC1  VSS       PUMP_P    VSS       VSS sky130_fd_pr__nfet_01v8 w=1    l=0.6  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XKC2  VSS       PUMP_N    VSS       VSS sky130_fd_pr__nfet_01v8 w=1    l=0.6  ad=0.29  as=0.29  pd=2.58 ps=2.58
+XKC3  VSS       KEEP      VSS       VSS sky130_fd_pr__nfet_01v8 w=1    l=0.6  ad=0.29  as=0.29  pd=2.58 ps=2.58
+
+* Leak, long enough for a clear after about 3 ns and not within 0.75 ns
+XKL   KEEP      VDD       VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10   ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* OK buffer, minimum size
+XKIP  OK_N      KEEP      VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+XKIN  OK_N      KEEP      VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
+XKOP  OK        OK_N      VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XKON  OK        OK_N      VSS       VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -121,13 +196,22 @@ CWCKP  CKP       VSS 3f
 CWCKN  CKN       VSS 3f
 CWINP  INP       VSS 3f
 CWINN  INN       VSS 3f
-CWRA   RESET_A_N VSS 1.5f
-CWSA   SET_A_N   VSS 1.5f
-CWRB   RESET_B_N VSS 1.5f
-CWSB   SET_B_N   VSS 1.5f
-CWHA   HOLD_A    VSS 2f
-CWHB   HOLD_B    VSS 2f
+CWSA   SET_A_N   VSS 1f
+CWRA   RESET_A_N VSS 1f
+CWSB   SET_B_N   VSS 1f
+CWRB   RESET_B_N VSS 1f
+CWDAS  DRAIN_AS  VSS 0.5f
+CWDAR  DRAIN_AR  VSS 0.5f
+CWDBS  DRAIN_BS  VSS 0.5f
+CWDBR  DRAIN_BR  VSS 0.5f
+CWSTA  SET_A     VSS 1f
+CWSTB  SET_B     VSS 1f
+CWSTN  STATE_N   VSS 2f
+CWST   STATE     VSS 0.5f
 CWSW   SW        VSS 5f
-CWSWB  SWB       VSS 3f
+CWSWB  SWB       VSS 2f
+CWDMP  DUMP      VSS 3f
+CWOK   OK        VSS 3f
+CWKP   KEEP      VSS 1f
 
 .ends andecap_comparator
