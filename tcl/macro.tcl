@@ -18,9 +18,12 @@ namespace eval macro {
     variable pin_r       1k
     variable ibias       10u
 
-    # Series link devices of the array: instance, model, sign of the drain
-    # current in the dump direction
+    # Series link current, read on the limiter fingers of the array
     variable link_devices {}
+    foreach finger {a b c d e f g h i j k l} {
+        lappend link_devices "xl$finger sky130_fd_pr__nfet_01v8_lvt"
+    }
+    unset finger
 }
 
 # ----------------------------------------------------------------------------
@@ -160,11 +163,7 @@ proc macro::link_saves {} {
 }
 
 proc macro::link_current {} {
-    set terms {}
-    foreach device $macro::link_devices save [link_saves] {
-        lappend terms "[lindex $device 2]$save"
-    }
-    return [join $terms " "]
+    return [join [link_saves] " + "]
 }
 
 proc macro::value {text} {
