@@ -79,7 +79,8 @@ set num_threads=1
 save v(swa) v(vdda) v(xma.xdet.vfilt) v(swb) v(vddb) v(swc) v(vddc)
 tran 2p 520n 0 50p
 meas tran t_ready when v(vdda)=1.62 rise=1
-meas tran drop_final find v(vdda)-v(xma.xdet.vfilt) at=165n
+let drop_a = v(vdda) - v(xma.xdet.vfilt)
+meas tran drop_final find drop_a at=165n
 meas tran vfilt_final find v(xma.xdet.vfilt) at=165n
 let high_a = v(swa) gt 0.5 * v(vdda)
 let ramp = vecmax(high_a * time * (time lt 170n)) - t_ready
@@ -93,7 +94,8 @@ let clear_b = vecmax(high_b * time * (time gt 160n)) - 160n
 * A run in which SW never set before the stop has not tested the clear
 let clear_b = set_b * clear_b + (1 - set_b) * 500n
 let high_c = v(swc) gt 0.5 * v(vddc)
-let held_low = vecmax(high_c) * 500n
+meas tran t_ready_c when v(vddc)=1.62 rise=1
+let held_low = vecmax(high_c * (time gt t_ready_c)) * 500n
 let settle = vecmax(ramp)
 let settle = (settle + level + abs(settle - level)) / 2
 let settle = (settle + stop + abs(settle - stop)) / 2

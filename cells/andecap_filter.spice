@@ -10,25 +10,25 @@
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
 * 27 C to 105 C against 9 % for a triode PMOS
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=7.1
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=5.5
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is a tenth of
 * the base, so the top step stays under 8 mV.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.37  l=1 ad=0.4 as=0.4 pd=3.32 ps=3.32
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.74  l=1 ad=0.79 as=0.79 pd=6.06 ps=6.06
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.48  l=1 ad=1.59 as=1.59 pd=11.54 ps=11.54
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=10.96 l=1 ad=3.18 as=3.18 pd=22.5 ps=22.5
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=21.92 l=1 ad=6.36 as=6.36 pd=44.42 ps=44.42
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.75  l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5   l=1 ad=1.01 as=1.01 pd=7.58 ps=7.58
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.0   l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=14.0  l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=28.0  l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * Hysteresis segment, on while SW is asserted
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.37  l=1 ad=0.4 as=0.4 pd=3.32 ps=3.32
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.75  l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
 
 * ----------------------------------------------------------------------------
 * Start-up assist
 * ----------------------------------------------------------------------------
 
-* The filter settles with R*C (14 to 55 ns over the codes), too slowly to
+* The filter settles with R*C (11 to 43 ns over the codes), too slowly to
 * reach its level within 100 ns of power-up. TIMER rises with VDD through
 * its MIM and drains through 40 kohm of poly, which holds XST on for about
 * 30 ns after the ramp. XST charges the 40 pF at about 7 mA. Nothing draws
