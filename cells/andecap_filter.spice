@@ -10,25 +10,25 @@
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
 * 27 C to 105 C against 9 % for a triode PMOS
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=5.5
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=3.4
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is a tenth of
 * the base, so the top step stays under 8 mV.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.75  l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.5   l=1 ad=1.01 as=1.01 pd=7.58 ps=7.58
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.0   l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=14.0  l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=28.0  l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.84  l=1 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.68  l=1 ad=1.65 as=1.65 pd=11.94 ps=11.94
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=11.36 l=1 ad=3.29 as=3.29 pd=23.3 ps=23.3
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=22.72 l=1 ad=6.59 as=6.59 pd=46.02 ps=46.02
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=45.44 l=1 ad=13.18 as=13.18 pd=91.46 ps=91.46
 
 * Hysteresis segment, on while SW is asserted
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=1.75  l=1 ad=0.51 as=0.51 pd=4.08 ps=4.08
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.84  l=1 ad=0.82 as=0.82 pd=6.26 ps=6.26
 
 * ----------------------------------------------------------------------------
 * Start-up assist
 * ----------------------------------------------------------------------------
 
-* The filter settles with R*C (11 to 43 ns over the codes), too slowly to
+* The filter settles with R*C (7 to 27 ns over the codes), too slowly to
 * reach its level within 100 ns of power-up. TIMER rises with VDD through
 * its MIM and drains through 40 kohm of poly, which holds XST on for about
 * 30 ns after the ramp. XST charges the 40 pF at about 7 mA. Nothing draws
