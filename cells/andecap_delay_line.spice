@@ -35,11 +35,13 @@ XINN  INB   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.1
 * Rising IN edge
 XPSR  PR    VBP   VL    VL  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPIR  NR    INB   PR    VL  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPCR  PR    IN    VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XNIR  NR    INB   VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * Falling IN edge
 XPSF  PF    VBP   VL    VL  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPIF  NF    IN    PF    VL  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XPCF  PF    INB   VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XNIF  NF    IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * ----------------------------------------------------------------------------

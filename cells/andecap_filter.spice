@@ -43,6 +43,13 @@ XST   VFILT STARTB VDD  VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd
 * several times IBIAS while XST is on
 XSB   IBIAS STARTB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* VBP starts near VFILT through its 3 pF and would take over 100 ns to
+* fall by the replica's gate voltage on the 20 uA sink, so XSV holds it
+* low until the timer ends. The replica then charges it back in a few ns.
+XSTP  START STARTB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSTN  START STARTB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSV   VBP   START  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * ----------------------------------------------------------------------------
 * Filter capacitor
 * ----------------------------------------------------------------------------
@@ -94,6 +101,7 @@ CWBP  VBP   VSS 10f
 CWBN  VBN   VSS 10f
 CWTM  TIMER VSS 2f
 CWST  STARTB VSS 5f
+CWSA  START VSS 2f
 CWBA  IBA   VSS 10f
 
 .ends andecap_filter
