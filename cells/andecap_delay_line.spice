@@ -55,13 +55,13 @@ XNIF  NF    IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.2
 * starved ramp carries most of the delay.
 XSPR  SR    NR    VL    VL  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XSNR  SR    NR    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XOPR  OUTP  SR    VL    VL  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10  ps=3.10
-XONR  OUTP  SR    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84  ps=1.84
+XOPR  OUTP  SR    VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XONR  OUTP  SR    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 
 XSPF  SF    NF    VL    VL  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
 XSNF  SF    NF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XOPF  OUTN  SF    VL    VL  sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10  ps=3.10
-XONF  OUTN  SF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84  ps=1.84
+XOPF  OUTN  SF    VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XONF  OUTN  SF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -10,25 +10,25 @@
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
 * 27 C to 105 C against 9 % for a triode PMOS
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=3.4
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=4.1
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is a tenth of
 * the base, so the top step stays under 8 mV.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.84  l=1 ad=0.82 as=0.82 pd=6.26 ps=6.26
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.68  l=1 ad=1.65 as=1.65 pd=11.94 ps=11.94
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=11.36 l=1 ad=3.29 as=3.29 pd=23.3 ps=23.3
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=22.72 l=1 ad=6.59 as=6.59 pd=46.02 ps=46.02
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=45.44 l=1 ad=13.18 as=13.18 pd=91.46 ps=91.46
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.37  l=1 ad=0.69 as=0.69 pd=5.32 ps=5.32
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.74  l=1 ad=1.37 as=1.37 pd=10.06 ps=10.06
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=9.48  l=1 ad=2.75 as=2.75 pd=19.54 ps=19.54
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=18.96 l=1 ad=5.5 as=5.5 pd=38.5 ps=38.5
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=37.92 l=1 ad=11.0 as=11.0 pd=76.42 ps=76.42
 
 * Hysteresis segment, on while SW is asserted
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.84  l=1 ad=0.82 as=0.82 pd=6.26 ps=6.26
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.37  l=1 ad=0.69 as=0.69 pd=5.32 ps=5.32
 
 * ----------------------------------------------------------------------------
 * Start-up assist
 * ----------------------------------------------------------------------------
 
-* The filter settles with R*C (7 to 27 ns over the codes), too slowly to
+* The filter settles with R*C (8 to 32 ns over the codes), too slowly to
 * reach its level within 100 ns of power-up. TIMER rises with VDD through
 * its MIM and drains through 40 kohm of poly, which holds XST on for about
 * 30 ns after the ramp. XST charges the 40 pF at about 7 mA. Nothing draws
@@ -63,22 +63,20 @@ XCF4  VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 * Bias mirror
 * ----------------------------------------------------------------------------
 
-* NMOS diode and a 4x sink (40 uA), the static part of the filter current
+* NMOS diode and a 2x sink (20 uA), the static part of the filter current
 * that keeps V_SW up when the clock stops. Half of it flows through the
 * replica.
 XND   IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS1  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS2  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNS3  VFILT VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNS4  VFILT VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias line low-pass, about 9 ns with its decoupling
 XRBN  IBIAS VBN   VSS sky130_fd_pr__res_high_po w=0.35 l=21
 
 * Replica diode hung from VFILT, the starving devices' type and length, so
-* each starving device carries two thirds of the replica's 20 uA and sits
+* each starving device carries about 13 uA, 4/3 of the replica's, and sits
 * near threshold, where its current follows VL - VFILT most steeply
-XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Bias decoupling
 XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=39 l=39

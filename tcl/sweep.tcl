@@ -8,7 +8,7 @@ namespace eval sweep {
     variable law_ratio     0.100
     variable law_offset_mv 0.0
     variable filter_c     40e-12
-    variable line_current 118e-6
+    variable line_current 97e-6
 
     variable step_hold    4e-9
     variable step_edge    0.1e-9
