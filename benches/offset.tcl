@@ -1,11 +1,29 @@
 # ----------------------------------------------------------------------------
-# offset.tcl  Untrimmed V_SW at mid code
+# offset.tcl  Untrimmed V_SW at mid code, and each latch's threshold
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. tcl andecap.tcl]
 
+# Each latch's threshold is its first decision for the later variable edge.
+# Once SW is set, the hysteresis load delays the variable edges by a few mV
+# worth, so a latch that sets in the same step as SW may lie up to that much
+# above the step.
+set sweep::latch_nodes {
+    latch_a xmac.xdet.xcomp.set_a_n
+    latch_b xmac.xdet.xcomp.set_b_n
+}
+
 macro::main {
     set record [sweep::threshold mid 16 ""]
+    set level  [expr {$macro::vdd / 2.0}]
+    set thresholds {}
+    foreach name {latch_a latch_b} {
+        set value [threshold::vsw [dict get $record offsets] \
+            [dict get $record latches $name] $level]
+        lappend thresholds $value
+        macro::figure ${name}_mv $value
+    }
     macro::figure vsw_mv [dict get $record vsw_mv]
+    macro::figure latch_spread_mv [expr {abs([lindex $thresholds 0] - [lindex $thresholds 1])}]
     macro::figure filter_drop_mv [dict get $record vfilt_drop_mv]
 }

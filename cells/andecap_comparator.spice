@@ -147,7 +147,10 @@ XHAC  VDD       HYS_A     VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad
 XHBS  INN       SW        HYS_B     VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
 XHBC  VDD       HYS_B     VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
 
-* Matched dummies
+* Matched dummies. One device each, not two: the pump's two gates on each
+* clock pin sit over a node that follows the pin, so they load it about
+* half as much as a gate held at VDD, and two dummies made the variable
+* line 12 ps slower at equal supplies.
 XHCS  CKP       VSS       DUMMY_A   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
 XHCC  VDD       DUMMY_A   VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
 XHDS  CKN       VSS       DUMMY_B   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
@@ -168,10 +171,11 @@ XKP2  KEEP      CKP       PUMP_P    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 XKP3  PUMP_N    CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKP4  KEEP      CKN       PUMP_N    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Matched dummies
-XKD1  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Matched dummies. One device each, not two: the pump's two gates on each
+* clock pin sit over a node that follows the pin, so they load it about
+* half as much as a gate held at VDD, and two dummies made the variable
+* line 12 ps slower at equal supplies.
 XKD2  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XKD3  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKD4  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Pump and hold capacitors, about 5 fF each

@@ -189,7 +189,7 @@ proc macro::deck {title temp circuit t_stop t_max saves control} {
     append deck $circuit \n\n
     append deck ".control\n"
     append deck "set num_threads=1\n"
-    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "save [join $saves]\n"
     append deck "tran 2p $t_stop 0 $t_max\n"
     append deck $control \n

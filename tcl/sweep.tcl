@@ -17,6 +17,10 @@ namespace eval sweep {
     variable steps        40
     variable restarts     4
     variable max_step     0.1e-9
+
+    # Latch outputs read alongside SW, as name and node. Each node falls
+    # when its latch decides that the variable edge came later.
+    variable latch_nodes  {}
 }
 
 # Filter drop I*R alone
@@ -53,6 +57,7 @@ proc sweep::once {tag code temp start_mv step_mv count} {
     variable first_edge
     variable guard
     variable max_step
+    variable latch_nodes
     set vdd $macro::vdd
 
     set hold    [hold_time $code]
@@ -72,6 +77,9 @@ proc sweep::once {tag code temp start_mv step_mv count} {
     foreach time $times {
         set from [expr {$time + $guard - $step_hold + ($index == 0 ? $first_edge : $step_edge)}]
         append control "meas tran sw$index max v(sw) from=$from to=$time\n"
+        foreach {name node} $latch_nodes {
+            append control "meas tran ${name}$index min v($node) from=$from to=$time\n"
+        }
         incr index
     }
     append control "meas tran vdd_hold find v(vdd) at=[expr {$hold - $guard}]\n"
@@ -82,13 +90,17 @@ proc sweep::once {tag code temp start_mv step_mv count} {
     set results [ngspice::run [file join $macro::dir $tag] sweep $deck]
 
     set levels {}
+    set latches [dict create]
     for {set index 0} {$index < [llength $offsets]} {incr index} {
         lappend levels [result $results sw$index]
+        foreach {name node} $latch_nodes {
+            dict lappend latches $name [expr {$vdd - [result $results $name$index]}]
+        }
     }
     set sw_hold [result $results sw_hold]
     set drop_mv [expr {1000.0 * ([result $results vdd_hold] - [result $results vfilt_drop])}]
     return [dict create offsets $offsets levels $levels sw_hold $sw_hold \
-        vfilt_drop_mv $drop_mv]
+        vfilt_drop_mv $drop_mv latches $latches]
 }
 
 proc sweep::result {results name} {
