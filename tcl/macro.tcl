@@ -138,6 +138,15 @@ proc macro::pins {code test force_pwl} {
     lappend lines "CSW   SW 0 20f"
     lappend lines "XMAC  VDD 0 CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW andecap"
 
+    # The operating point is found with the clock still, where the filter
+    # carries only its static current and the threshold sits near zero, so
+    # the first decisions would set SW and start a dump and a 100 ns refill.
+    # VFILT starts at the level that the code law expects with the clock
+    # running, as after a long run, and every bench still waits five filter
+    # time constants before it measures.
+    set drop [expr {[sweep::drop_mv $code] / 1000.0}]
+    lappend lines ".ic v(xmac.xdet.vfilt)=\{vdd-$drop\}"
+
     return [join $lines \n]
 }
 
