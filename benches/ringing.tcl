@@ -24,7 +24,7 @@ proc ring_run {tag circuit t_step title vectors {lets ""} {saves ""}} {
         append control $lets \n
     }
     append control "wrdata $data [join $vectors]"
-    set deck [macro::deck $title "" $circuit $t_stop 0.1n [concat $vectors $saves] $control]
+    set deck [macro::deck $title "" $circuit $t_stop $sweep::max_step [concat $vectors $saves] $control]
     ngspice::run [file join $macro::dir $tag] ring $deck
     return [ngspice::read_wrdata $data [expr {[llength $vectors] + 1}]]
 }

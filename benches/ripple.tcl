@@ -15,7 +15,7 @@ proc ripple_run {tag circuit t_stop vectors} {
     append control "meas tran bottom min v(vdd) from=$from to=$t_stop\n"
     append control "meas tran mean avg v(vdd) from=$from to=$t_stop\n"
     append control "wrdata [file join $macro::dir $tag wave.txt] [join $vectors]"
-    set deck [macro::deck "ripple, $tag" "" $circuit $t_stop 0.1n $vectors $control]
+    set deck [macro::deck "ripple, $tag" "" $circuit $t_stop $sweep::max_step $vectors $control]
     set results [ngspice::run [file join $macro::dir $tag] ripple $deck]
     set peak [expr {max([dict get $results top] - [dict get $results mean],
                         [dict get $results mean] - [dict get $results bottom])}]

@@ -11,7 +11,7 @@ macro::main {
     foreach code {0 1} {
         dict set coarse $code [dict get [sweep::threshold coarse$code $code ""] vsw_mv]
     }
-    foreach step {0.1e-9 0.05e-9} label {long short} {
+    foreach step {20e-12 10e-12} label {long short} {
         set sweep::max_step $step
         foreach code {0 1} {
             set start [expr {max(0.0, [dict get $coarse $code] - 1.0)}]

@@ -16,7 +16,9 @@ namespace eval sweep {
     variable guard        0.2e-9
     variable steps        40
     variable restarts     4
-    variable max_step     0.1e-9
+    # The lines resolve about a ps per mV, so the time step is held to 20 ps.
+    # At 100 ps the fast corner's line slope read twice its true value.
+    variable max_step     20e-12
 
     # Latch outputs read alongside SW, as name and node. Each node falls
     # when its latch decides that the variable edge came later.
