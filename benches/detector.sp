@@ -6,9 +6,10 @@
 * Detector on a stepped rail, code 16
 * ----------------------------------------------------------------------------
 
-* The rail steps down by DEPTH in 0.5 ns at 100 ns and back at 110 ns.
-* VFILT holds its level through the 23 ns filter, so VDD sits DEPTH below
-* the level it had, and every decision in the step must keep SW set.
+* The rail steps down in 0.5 ns at 100 ns and back at 110 ns. VFILT holds
+* its level through the filter, so VDD sits the step less VDD - VFILT (about
+* 35 mV at code 16) below VFILT, and every decision in the step must keep
+* SW set. The steps are 35 mV more than the droop below VFILT they name.
 .subckt droop SW depth=50m
 VRAIL VR    0 PWL(0 {vdd} 100n {vdd} 100.5n {vdd - depth} 110n {vdd - depth} 110.5n {vdd})
 RRAIL VR    VDD 0.5
@@ -31,10 +32,10 @@ XDET  VDD 0 CLK IBIAS CODE4 CODE3 CODE2 CODE1 CODE0 TEST FORCE SW DUMP IBA andec
 RIBA  VDD   IBA 10k
 .ends droop
 
-XD50  SW50  droop depth=50m
-XD100 SW100 droop depth=100m
-XD200 SW200 droop depth=200m
-XD300 SW300 droop depth=300m
+XD50  SW50  droop depth=85m
+XD100 SW100 droop depth=135m
+XD200 SW200 droop depth=235m
+XD300 SW300 droop depth=335m
 
 * ----------------------------------------------------------------------------
 * First set and the lowest SW after it

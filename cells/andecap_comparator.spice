@@ -150,7 +150,9 @@ XHBC  VDD       HYS_B     VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad
 * Matched dummies. One device each, not two: the pump's two gates on each
 * clock pin sit over a node that follows the pin, so they load it about
 * half as much as a gate held at VDD, and two dummies made the variable
-* line 12 ps slower at equal supplies.
+* line 12 ps slower at equal supplies. The width leaves the variable line
+* a few ps slower, which puts a few mV of negative offset into V_SW, where
+* the code law has room for it.
 XHCS  CKP       VSS       DUMMY_A   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
 XHCC  VDD       DUMMY_A   VDD       VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.3  ad=0.131 as=0.131 pd=1.48 ps=1.48
 XHDS  CKN       VSS       DUMMY_B   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42 ps=1.42
@@ -174,9 +176,11 @@ XKP4  KEEP      CKN       PUMP_N    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 * Matched dummies. One device each, not two: the pump's two gates on each
 * clock pin sit over a node that follows the pin, so they load it about
 * half as much as a gate held at VDD, and two dummies made the variable
-* line 12 ps slower at equal supplies.
-XKD2  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XKD4  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* line 12 ps slower at equal supplies. The width leaves the variable line
+* a few ps slower, which puts a few mV of negative offset into V_SW, where
+* the code law has room for it.
+XKD2  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XKD4  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08
 
 * Pump and hold capacitors, about 5 fF each
 XKC1  VSS       PUMP_P    VSS       VSS sky130_fd_pr__nfet_01v8 w=1    l=0.6  ad=0.29  as=0.29  pd=2.58 ps=2.58
