@@ -10,20 +10,20 @@
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
 * 27 C to 105 C against 9 % for a triode PMOS
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=4.3
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=4.1
 
 * Triode PMOS segments, all at one length so that conductance scales with
-* width. A 1 on a code bit turns its segment off. The unit is 0.088 of
-* the base, so the top step stays near 6.6 mV while the span reaches from
-* 18 to 78 mV.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.0   l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.0   l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=16.0  l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=32.0  l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* width. A 1 on a code bit turns its segment off. The unit is about a
+* tenth of the base, which keeps the top step near 7.5 mV while the span
+* reaches from 18 to 80 mV.
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.3   l=1 ad=0.67 as=0.67 pd=5.18 ps=5.18
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.6   l=1 ad=1.33 as=1.33 pd=9.78 ps=9.78
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=9.2   l=1 ad=2.67 as=2.67 pd=18.98 ps=18.98
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=18.4  l=1 ad=5.34 as=5.34 pd=37.38 ps=37.38
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=36.8  l=1 ad=10.67 as=10.67 pd=74.18 ps=74.18
 
 * Hysteresis segment, on while SW is asserted
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.0   l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.3   l=1 ad=0.67 as=0.67 pd=5.18 ps=5.18
 
 * ----------------------------------------------------------------------------
 * Start-up assist

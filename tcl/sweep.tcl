@@ -4,9 +4,9 @@
 
 namespace eval sweep {
     # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset
-    variable law_top_mv    82.0
-    variable law_ratio     0.088
-    variable law_offset_mv -4.0
+    variable law_top_mv    81.4
+    variable law_ratio     0.101
+    variable law_offset_mv -1.5
     variable filter_c     40e-12
     variable line_current 97e-6
 
