@@ -86,9 +86,13 @@ proc sweep::once {tag code temp start_mv step_mv count} {
     }
     append control "meas tran vdd_hold find v(vdd) at=[expr {$hold - $guard}]\n"
 
+    set saves {}
+    foreach {name node} $latch_nodes {
+        lappend saves "v($node)"
+    }
     set circuit [macro::supply ""]\n[macro::pins $code 1 [join $pwl]]
     set deck [macro::deck "andecap FORCE sweep, code $code" $temp $circuit \
-        $t_stop $max_step {v(sw) v(vdd) v(xmac.xdet.vfilt)} $control]
+        $t_stop $max_step [concat {v(sw) v(vdd) v(xmac.xdet.vfilt)} $saves] $control]
     set results [ngspice::run [file join $macro::dir $tag] sweep $deck]
 
     set levels {}
