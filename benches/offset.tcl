@@ -18,12 +18,22 @@ macro::main {
     set level  [expr {$macro::vdd / 2.0}]
     set thresholds {}
     foreach name {latch_a latch_b} {
-        set value [threshold::vsw [dict get $record offsets] \
-            [dict get $record latches $name] $level]
+        # A latch that never sets in the sweep leaves SW to the other one,
+        # and SW then toggles between them (the chatter of DR15).
+        if {[catch {threshold::vsw [dict get $record offsets] \
+                [dict get $record latches $name] $level} value]} {
+            if {![string match "*never asserted*" $value]} {
+                error $value
+            }
+            puts "$name: no set decision up to [lindex [dict get $record offsets] end] mV"
+            continue
+        }
         lappend thresholds $value
         macro::figure ${name}_mv $value
     }
     macro::figure vsw_mv [dict get $record vsw_mv]
-    macro::figure latch_spread_mv [expr {abs([lindex $thresholds 0] - [lindex $thresholds 1])}]
+    if {[llength $thresholds] == 2} {
+        macro::figure latch_spread_mv [expr {abs([lindex $thresholds 0] - [lindex $thresholds 1])}]
+    }
     macro::figure filter_drop_mv [dict get $record vfilt_drop_mv]
 }

@@ -39,7 +39,7 @@ The faults of the first review are listed below.
      - Series link S3 rate-limited to about 30 mA at slow, so one decision
        moves only part of the charge and the detector ends the dump.
      - ``array`` bench (rail step per decision, peak-to-peak against delay)
-       and ``ringing`` (rail step across the first decision). See 6.
+       and ``ringing`` (rail step across the first decision). See 7.
    * - DR2
      - An unlimited return to parallel droops the rail by 65 to 130 mV and
        retriggers the detector every 10 to 15 ns.
@@ -47,14 +47,14 @@ The faults of the first review are listed below.
      - Current-limited refill, then S1 and S2 ramped on slowly once each
        half is sensed full.
      - ``array`` (return droop after one pulse), ``ringing`` (late_toggles).
-       See 6.
+       See 7.
    * - DR3
      - With the pull-up referenced to the line's own supply, the line
        follows VDD by under 0.6 ps/mV, possibly with the wrong sign.
      - serious
      - Pull-up starved by pfet_01v8_lvt at VBP from a replica diode on
        VFILT, pull-down starved at VBN.
-     - ``line`` bench at tt, slow and fast. See 6.
+     - ``line`` bench at tt, slow and fast. See 7.
    * - DR4
      - A latency window of 2.5 to 4.5 ns lands the dump up to 1.2 ns late.
      - serious
@@ -185,7 +185,7 @@ listed below.
      - Lines of 0.5 ns at 0.35 V of overdrive fall below 1.5 ps/mV.
      - moderate
      - Replica at about 0.3 V of overdrive and lines of 0.54 to 0.93 ns.
-     - ``line`` at three corners. See 6.
+     - ``line`` at three corners. See 7.
    * - R3.6
      - A fixed 115 ns hold is five time constants only near code 22. At the
        top code the threshold reads up to 4 mV low.
@@ -276,7 +276,64 @@ listed below.
      - Measured bench times kept in the design notes.
      - Design notes, simulation cost.
 
-6 Results
+6 Review of the built revision
+==============================
+
+The blocks as built depart from the revised plan in the delay line (two
+half-lines with one starved ramp each, LVT starving devices, no pull-up
+floor), in the filter (poly base segment, start-up assist) and in the
+details of the comparator and array. That change was read in the same way
+by a reviewer who had no part in it and got only the specification and a
+description of the change. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - R4.1
+     - One LVT starving device of 16 um2 sets each latch's edge in each
+       line, so the pair gives about 4.9 mV of offset sigma against the
+       4 mV row.
+     - serious
+     - A shared starving device of 64 um2 per line was tried and dropped,
+       because its larger drain slowed the ramps past the narrow pulse
+       (traverse 405 and 516 ps at tt). Not fixed.
+     - ``offset`` over 20 samples, row offset_sigma (section 7).
+   * - R4.2
+     - The two half-lines have their own starving devices, so the two
+       latches' thresholds differ. A read that always follows one latch
+       would trim the other one off its target.
+     - serious
+     - The read is a sticky capture over each 4 ns FORCE step, which
+       holds four decisions of each latch, so SW counts as set once either
+       latch sets. The offset bench prints each latch's threshold.
+     - ``offset``: 31.0 and 32.5 mV at tt, a spread of 1.5 mV.
+   * - R4.3
+     - The constant pin stays high only for the window margin and the
+       reset path, 100 to 145 ps at slow and fast, against the 155 to
+       300 ps that the comparator needs to write its state.
+     - serious
+     - Each starving device's drain is now precharged between ramps, which
+       shortened the ramps (traverse 278 and 207 ps at tt, 492 and 368 ps
+       at slow). A delayed reset was tried and dropped, because it left
+       no time to clear the falling half-line in the narrow pulse.
+     - ``detector`` sets SW at every corner and crossing, ``ringing``
+       at slow (section 7).
+   * - R4.4
+     - The limiter's threshold rises with B1 through the body effect, so
+       the link current falls during a dump and only its start is
+       reported.
+     - moderate
+     - Not changed. The ringing runs measure its effect, and the model of
+       the next stage must take the link current against B1.
+     - ``ringing`` at three corners.
+
+7 Results
 =========
 
 The results of the runs named above are listed below. Every figure comes

@@ -3,36 +3,42 @@
 Andecap is a switched decoupling-capacitor hard macro for the 1.8 V core rail
 of a SKY130 motor-control microcontroller. Two 100 pF MIM halves sit in
 parallel across the rail at rest. When the rail droops by V_SW below its own
-low-passed level, the halves are linked in series through a rate-limited
-switch and return charge to the rail, and they return to parallel once the
-rail recovers. The droop is found by racing two matched delay lines, one
-supplied from the filtered rail and one from the raw rail, and V_SW is
-trimmed on each die to 40 mV through a 5-bit code.
+low-passed level, the halves are linked in series through a metered switch
+and return charge to the rail, and they return to parallel once the rail
+recovers. The droop is found by racing two matched delay lines, one
+supplied from the filtered rail and one from the raw rail, on every edge
+of a doubled clock, and V_SW is trimmed on each die to 40 mV through a
+5-bit code.
 
-This is a first cut. Every block is a transistor-level schematic, and the
-detector is not drawn yet. The main row of the specification, ringing
-suppression at the typical corner, is not met (section 3).
+Every block is a transistor-level schematic, and the detector is not drawn
+yet. The design notes (doc/notes.md) hold the block results against their
+budgets and every design failure met.
 
 ## 1 Block diagram
 
-CLK launches both lines, IBIAS sets their bias, and CODE[4:0] sets the
-filter resistance. The comparator decides on both clock edges.
+CLK launches both lines through the doubler, IBIAS sets their bias and the
+array's bias IBA, and CODE[4:0] sets the filter resistance. Every decision
+of the comparator writes one set-reset state, and DUMP, an early copy of
+it, starts the array's dump.
 
 ```
                           VDD (protected rail)
-      +------------------+------------------+---------------------+
-      |                  |                  |                     |
-+-----+------+     +-----+------+           |              +------+------+
-| filter     |     | variable   |<-- FORCE  |              | array       |
-| R(code)    |     | line       |<-- TEST   |              | 2 x 100 pF  |
-| 40 pF MIM  |     +-----+------+           |              | metered S3  |
-| bias       |           | INP, INN   +-----+-------+  SW  | slow return |
-+-----+------+           +----------->| comparator  +----->+-------------+
-      | VFILT, VBP, VBN               | 2 StrongARM |
-+-----+------+   CKP, CKN             | hold, OR    +-----> pin SW
-| constant   +----------------------->|             |
-| line       |                        +-------------+
-+------------+
+      +------------------+-------------------+---------------------+
+      |                  |                   |                     |
++-----+------+     +-----+------+            |              +------+------+
+| filter     |     | variable   |<-- FORCE   |              | array       |
+| R(code)    |     | line       |<-- TEST    |              | 2 x 100 pF  |
+| 40 pF MIM  |     +--+-----+---+            |   SW, DUMP   | metered S3  |
+| bias, IBA  |        ^     | INP, INN  +----+--------+---->| slow return |
++-----+------+        |     +---------->| comparator  |     +------+------+
+      | VFILT, VBP    | CLKD            | 2 latches   |            ^ IBA
+      |   CLK ---->+--+------+          | one state   +-----> pin SW
+      |            | doubler |          |             |
+      |            +--+------+          |             |
++-----+------+        | CLKD            |             |
+| constant   |<-------+                 |             |
+| line       +------------------------->|             |
++------------+   CKP, CKN               +-------------+
 ```
 
 The cells are listed below. andecap_detector and andecap are wiring-only
@@ -40,10 +46,11 @@ parents.
 
 | Cell | File | Contents |
 |---|---|---|
-| andecap_filter | cells/andecap_filter.spice | PMOS bank R(code), hysteresis segment, 40 pF, bias mirror and replica |
-| andecap_delay_line | cells/andecap_delay_line.spice | supply select, four current-starved stages, output buffers |
-| andecap_comparator | cells/andecap_comparator.spice | two StrongARM latches, hold latches, SW and SWB drivers |
-| andecap_array | cells/andecap_array.spice | MIM halves, S1, S2, LVT link S3, refill, non-overlapping drivers |
+| andecap_filter | cells/andecap_filter.spice | poly base and PMOS bank R(code), hysteresis segment, 40 pF, bias mirror and replica, IBA, start-up assist |
+| andecap_doubler | cells/andecap_doubler.spice | quarter-period RC delay, XOR and driver for both lines |
+| andecap_delay_line | cells/andecap_delay_line.spice | supply select, one starved half-line for each clock edge, buffers on the line's own supply |
+| andecap_comparator | cells/andecap_comparator.spice | two split-tail latches, one set-reset state, clock-loss clear, hysteresis load, SW, SWB and DUMP |
+| andecap_array | cells/andecap_array.spice | MIM halves, S1, S2, series link S3 metered from IBA, metered refill, early dump drive |
 | andecap_detector | cells/andecap_detector.spice | filter, both lines and comparator |
 | andecap | cells/andecap.spice | detector and array |
 
@@ -69,6 +76,7 @@ kit under `$PDK_ROOT`. Two commands do all the set-up on a fresh machine.
 |---|---|
 | `make ringing` | the ringing bench at the typical corner |
 | `make check` | the Tcl tests, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | every block bench at the corner crossings, outside CI |
 
 `make sim BENCH=line CORNER=slow` runs one bench at one corner. Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in
@@ -111,7 +119,7 @@ block bench results and the ringing analysis are in the design notes.
 
 The trim procedure runs in test mode at 27 C, as a tester would. After each
 code change FORCE is held at VDD for five filter time constants of that
-code, SW must read low, and FORCE is then stepped below VDD in 0.5 mV steps
+code, rounded up to whole clock periods, SW must read low, and FORCE is then stepped below VDD in 0.5 mV steps
 of two clock periods, starting 10 mV short of the threshold that the code
 law predicts. SW is read as a sticky capture over each step. A sweep that
 starts past the threshold restarts 10 mV nearer VDD. A 5-bit successive

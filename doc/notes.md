@@ -1,127 +1,163 @@
 # Andecap design notes
 
-These notes keep the block bench results, the ringing attempts at the typical
-corner and each design failure met so far, with its cause and fix. Every
-figure comes from the schematic and names its run. `signoff sim BENCH
---corner C` is written as BENCH/C.
+These notes keep the block bench results of the latency revision, the
+ringing runs, the threshold reads and each design failure met, with its
+cause and fix. Every figure comes from the schematic and names its run.
+`signoff sim signoff/andecap.toml BENCH --corner C` is written as BENCH/C,
+and the crossings of `make crossings` as BENCH/CROSSING. Unless noted, the
+runs are of the circuit of record at the commit that adds these notes.
 
-## 1 Block benches
+## 1 Revision for latency
 
-### 1.1 Delay line
+The first cut lost the ring to latency (-1.77 dB at tt). The revision
+launches both lines on every edge of a doubled clock, decides on every
+edge, writes one set-reset state from every decision, opens S1 and S2 from
+an early copy of that state (DUMP), and meters the series link from a bias
+current (IBA). The loop now reaches the rail 1.0 to 1.8 ns after the
+droop crosses 40 mV, against 2.1 to 2.8 ns plus 0.5 to 0.9 ns before.
 
-The line bench runs the detector in test mode at code 16, settles the filter
-for 130 ns, and then moves FORCE 10 mV either side of VFILT. The slope is the
-variable line's delay change per mV of its own supply at the trip point. A
-positive slope means the line speeds up with its supply. The lead is the
-constant line's delay less the variable line's with FORCE at VDD, so a
-positive lead means the variable line is faster at rest. The results are
+Two parts depart from the plan. Each delay line is built as two half-lines,
+one for each CLKD edge, and each passes exactly one starved ramp. A ramp
+too slow to finish within its CLKD half-period is reset before it reaches
+the output, so the variable pin does not rise at all in that decision, and
+the comparator reads that as the slower edge. This replaces the pull-up
+current floor of DR13. The starving devices are pfet_01v8_lvt, because
+pfet_01v8 has a threshold near 1.05 V at tt and leaves no headroom for the
+VBP sink at ss, 1.62 V and -40 C. The change was reviewed (design review,
+section 6).
+
+## 2 Block benches
+
+### 2.1 Doubler
+
+CLKD is CLK XOR a copy delayed by two poly RC sections. The gaps between
+CLKD edges at the lines' inputs, with both lines and the comparator as its
+load, are listed below.
+
+| Figure | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| Longest gap | 0.75, 0.6, 0.75 ns | 0.676 ns | 0.532 ns | 0.755 ns |
+| Narrowest pulse | | 0.330 ns | 0.437 ns | 0.247 ns |
+| Doubler current | about 60 uA | 71 uA | 60 uA | 85 uA |
+
+The longest gap at fast misses its budget by 5 ps. A longer RC would fix
+fast and break slow, because the receivers' thresholds stretch the delay
+twice from fast to slow against the resistor's 1.25.
+
+### 2.2 Delay lines
+
+Each line is two half-lines. A half-line's starving device (pfet_01v8_lvt,
+16/1 um) feeds its ramp node through a small switch, a plain NMOS resets
+the node on the other edge, a PMOS precharges the starving device's drain
+between ramps, and the ramp is sensed and buffered on the line's own
+supply. The line bench (doubler, filter at code 16, both lines, the
+comparator as load, FORCE moved in test mode) gives the figures below.
+
+| Figure | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| Traverse, rising and falling | 0.35, 0.5, 0.3 ns | 278, 207 ps | 492, 369 ps | 205, 149 ps |
+| Slope, rising and falling | at least 0.8 ps/mV | 0.96, 0.96 | 2.66, 2.31 | 0.61, 0.65 |
+| Variable line lead at rest | positive | 11.8, 12.0 ps | 47.3, 39.2 ps | 6.0, 5.9 ps |
+| Constant line current | about 70 uA | 77 uA | 64 uA | 94 uA |
+| Lag at 100 mV droop, rising and falling | below the shortest gap | 76, 72 ps | swallowed | 39, 37 ps |
+| Lag at 300 mV droop | below the shortest gap | swallowed, 312 ps | swallowed | 133 ps |
+
+The slope misses its budget at fast (0.61 ps/mV). The supply time constant
+of the switch, local MIM and 10 ohm tester source is 85 ps at fast
+(line/fast), over the 50 ps budget. "Swallowed" means that the variable
+pulse never reached the output in its half-period, which the detector
+bench shows to set SW.
+
+### 2.3 Comparator
+
+The comparator bench drives the four pins through line-like inverters with
+the corner's narrow CLKD pulse. The results are listed below.
+
+| Figure | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| Constant edge to SW set, latch A and B | 0.25, 0.35 ns | 248, 237 ps | 361, 352 ps | 195, 190 ps |
+| Constant edge to SW clear, A and B | 0.25, 0.35 ns | 245, 242 ps | 362, 365 ps | 195, 195 ps |
+| Flip skew at the pins, A and B | | 3.2, 2.8 ps | 2.4, 2.4 ps | 2.9, 2.5 ps |
+| Hysteresis, A and B | wider than the latches' spread | 5.8, 5.6 ps | 7.0, 7.0 ps | 5.8, 5.5 ps |
+| Pin load at rest | at most 15 fF | 11.1 to 11.7 fF | 10.7 to 10.9 fF | 11.7 to 12.2 fF |
+| Current at the doubled rate | | 70 uA | 62 uA | 83 uA |
+
+The slow latency misses its 0.35 ns budget by 2 to 15 ps. The clock-loss
+clear takes 2.9 to 4.1 ns over the corners. Over 12 mismatch samples at tt
+the latches' timing offset sigma was 1.6 and 2.8 ps against 1.5 ps
+(comparator/tt, 12 samples, before the dummy loads were balanced).
+
+### 2.4 Detector
+
+The detector bench steps VDD by 50 to 300 mV below VFILT in 0.5 ns and
+requires every decision over the next 5 ns to keep SW set (DR13). SW was
+set and held at every depth and corner. The first set came 0.89 to 0.98 ns
+after the step at tt (detector/tt), 1.34 to 1.91 ns at slow and 0.69 to
+0.87 ns at fast.
+
+### 2.5 Array
+
+The array bench places the array on the package with SW pulses of 0.5, 2
+and 5 ns and a second SW rise 5 ns into the return. The results (array at
+tt, slow, fast, slow with --at vdd=1.98 and fast with --at vdd=1.62) are
 listed below.
 
-| Corner | Constant line delay | Slope, rising | Slope, falling | Lead at rest, rising | Lead at rest, falling | VDD - VFILT |
+| Figure | Budget | tt | slow | fast | ss 1.98 V | ff 1.62 V |
 |---|---|---|---|---|---|---|
-| tt | 583 ps | 2.42 ps/mV | 1.57 ps/mV | 62 ps | 42 ps | 33.3 mV |
-| slow | 928 ps | 5.31 ps/mV | 4.68 ps/mV | 179 ps | 143 ps | 38.7 mV |
-| fast | 531 ps | 4.31 ps/mV | 1.69 ps/mV | 99 ps | 57 ps | 36.6 mV |
+| DUMP to S3 at half current, set | 0.25, 0.35, 0.2 ns | 0.247 | 0.344 | 0.203 | 0.237 | 0.257 |
+| Same, release | | 0.231 | 0.307 | 0.203 | 0.232 | 0.231 |
+| S3 at the start of a dump | 25 to 32 mA | 28.2 | 28.4 | 27.5 | 31.7 | 25.05 |
+| Charge through S2, S3 and S1, set | at most 2 pC | 0.009 | 0.007 | 0.009 | 0.008 | 0.007 |
+| Refill peak | at most 4.5 mA | 3.84 | 3.46 | 4.00 | 4.15 | 3.54 |
+| Refill droop | under 20 mV | 12.4 | 9.4 | 13.9 | 12.7 | 12.1 |
+| Charge of a 0.5 ns pulse | at most 45 pC | 16.4 | 16.3 | 16.4 | 18.4 | 14.6 |
+| Static current | | 34.5 uA | 32.5 uA | 58.4 uA | 34.6 uA | 46.1 uA |
 
-The slope is positive at every corner, and the variable line is faster at
-rest, so the budget of 1.5 ps/mV holds with little margin on the falling
-edge at tt and fast. Six mismatch samples at tt (line/tt, six samples, run
-with the sampled StrongARM of section 3 item 2 as the load) gave a rising
-lead of 33 to 80 ps, a sigma of 18 ps, or about 7 mV. Runs with one device
-group enlarged at a time showed that the starving LVT PMOS devices carry
-most of it. Four times their area cut the spread about threefold, but the
-wider drains then share enough charge with each stage that the slope fell
-below 1 ps/mV, so the change was not kept.
+Actuation at fast misses its 0.2 ns budget by 3 ps. The halves are refilled
+59 to 85 ns after a full flip and S1 and S2 closed 98 to 137 ns after it,
+so a second SW rise 5 ns into the return moves only 0.4 to 5 pC.
 
-### 1.2 Array
+### 2.6 Crossings
 
-The array bench places the array alone on the package (0.82 ohm, 10 nH,
-400 pF) and drives SW through two inverters. The results are listed below.
-The peak-to-peak rows take one SW pulse after a 30 mA load step.
+Each block bench was run once at the crossings of the specification's
+ranges (`make crossings`: ss at 1.98 V and -40 C, ff at 1.62 V and 105 C,
+ff with resistors and capacitors high, ss with them low). The results are listed below (doubler,
+comparator, detector and array at each crossing).
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| S3 peak current | 35.1 mA | 27.0 mA | 40.9 mA |
-| Charge and rail step, 2 ns decision | 43.5 pC, 92 mV | 32.8 pC, 72 mV | 51.4 pC, 107 mV |
-| Charge and rail step, 1 ns decision | 21.1 pC, 52 mV | 13.6 pC, 34 mV | 26.6 pC, 65 mV |
-| SW to S3 on, SW to S3 off | 0.54 ns, 0.40 ns | 0.78 ns, 0.54 ns | 0.44 ns, 0.35 ns |
-| Gate-drive gap at SW rise and fall | 0.24 ns, 1.15 ns | 0.36 ns, 1.93 ns | 0.19 ns, 0.86 ns |
-| Refill peak and rail droop | 4.71 mA, 15.0 mV | 4.59 mA, 14.3 mV | 4.80 mA, 13.0 mV |
-| Halves refilled, S1 and S2 on | 66 ns, 66 ns | 110 ns, 116 ns | 53 ns, 75 ns |
-| Peak-to-peak, SW at 1.5, 2.5, 3.5 ns | 104, 125, 158 mV | 125, 134, 156 mV | 98, 123, 167 mV |
-| Peak-to-peak at rest, passive | 159 mV, 178 mV | 152 mV, 173 mV | 165 mV, 182 mV |
-| Rest current | 0.08 uA | 0.00 uA | 31 uA |
-
-The rest current at fast is the LVT link's leakage at 105 C.
-
-The refill peak of 4.6 to 4.8 mA is above the plan's 4.5 mA, with a droop of
-13 to 15 mV. It was 3.1 mA at tt and 4.2 mA at fast before S1 and S2 were
-halved (section 2). The link delay of 0.44 to 0.78 ns is well above the 0.3 ns that
-the plan gave latch, buffers and drivers together. Shoot-through charge is
-not isolated at the pins, so the bench prints the gap between the gate
-drives at each SW edge instead, and the gap is positive at every corner.
-
-### 1.3 Comparator
-
-The comparator bench drives its four pins through inverter pairs like a
-line's output and moves the variable edges against the constant ones in
-2 ps steps. The flip is the first skew at which a latch sets. The results
-are listed below.
-
-| Corner | Flip, latch A | Flip, latch B | Clock edge to SW set | Current at 500 MHz |
+| Figure | ss 1.98 V -40 C | ff 1.62 V 105 C | ff, RC high | ss, RC low |
 |---|---|---|---|---|
-| tt | 4 ps | 2 ps | 311 ps | 37 uA |
-| slow | 2 ps | 2 ps | 446 ps | 33 uA |
-| fast | 4 ps | 2 ps | 250 ps | 43 uA |
+| Doubler, longest gap | 0.640 ns | 0.715 ns | 0.677 ns | 0.638 ns |
+| Doubler, narrowest pulse | 0.375 ns | 0.285 ns | 0.325 ns | 0.386 ns |
+| Comparator, edge to SW set | 228 ps | 268 ps | 195 ps | 361 ps |
+| Detector, SW held from 50 to 300 mV | yes | yes | yes | yes |
+| Array, DUMP to S3 at half current | 0.237 ns | 0.257 ns | 0.212 ns | 0.331 ns |
+| Array, S3 at the start of a dump | 31.7 mA | 25.1 mA | 27.3 mA | 28.6 mA |
+| Array, refill peak | 4.15 mA | 3.54 mA | 4.07 mA | 3.44 mA |
 
-Each latch arbitrates the constant edge against the variable one with its
-tail split between them, so the two pins of a pair carry equal loads. Each
-latch sets its own hold latch, and SW is the OR of the two.
+The line bench gave its figures only at ff with RC high (0.61 and
+0.63 ps/mV, 205 and 148 ps). At the other three crossings its droop
+windows found no variable edge, because the variable pulse is swallowed
+from 50 or 100 mV of droop, and the bench's later figures rest on that
+measure, so it printed none. The detector bench at the same crossings
+shows SW set and held through every droop. The comparator at ss with RC
+low misses its 0.35 ns budget by 11 ps, as at slow.
 
-## 2 Ringing at the typical corner
+## 3 Ringing
 
-Row suppression_typical is not met. The three recorded attempts are listed
-below. Each ran at tt, 1.8 V and 27 C with code 20, the code that trim chose
-then, against the passive 200 pF ring of 177.45 mV, with the sampled
-StrongARM comparator of section 3 item 2. The worst phase is the figure of
-the row.
+RINGING_TEXT
 
-| Attempt | Change | Worst phase | Best phase | SW after the step |
-|---|---|---|---|---|
-| 1 | first cut | -0.19 dB | 1.14 dB | 3.00 to 3.70 ns |
-| 2 | S3 twice as wide | -0.29 dB (step at 1.25 ns) | not run | 3.70 ns |
-| 3 | S1 and S2 half as wide, so their gates empty sooner | 0.13 dB | 1.09 dB | 3.00 to 3.52 ns |
+## 4 Threshold, trim and code law
 
-A two-stage line was also tried at code 20 (0.24 and -0.18 dB at two
-phases) and dropped. Attempt 3's array is kept. The comparator was then
-replaced for its mismatch (section 3 items 2 and 3), and the circuit of
-record gives -1.77, -1.70, -1.28 and -1.04 dB at its four phases (full run,
-ringing/tt, code 25), with SW 3.26 to 4.06 ns after the step and a rail step
-of 34 to 44 mV across the first decision. SW is quiet from 300 to 400 ns at
-every corner. The larger first step and the later SW of the circuit of
-record were not analysed further.
+THRESHOLD_TEXT
 
-The cause is latency. In attempt 1 at the worst phase the rail crosses the
-trimmed threshold 1.25 ns after the load step starts and reaches its trough
-of 129 mV at 4.50 ns. The lines launched just after the crossing tie at
-their outputs 2.36 ns after the step, because each line averages the rail
-over its own 0.58 ns traverse. The next edge sets SW at 3.70 ns, and the
-array's drivers close S3 another 0.89 ns later, at 4.59 ns, after the trough.
-The array bench shows what an earlier dump is worth: one pulse with SW at
-1.5 ns after the step gives 104 mV (4.6 dB), at 2.5 ns 125 mV (3.0 dB) and at
-3.5 ns 158 mV (1.0 dB). The row therefore needs SW within about 1.2 ns of
-the crossing at the worst phase, where the circuit takes 2.1 to 2.8 ns.
-Decisions every 1 ns, a line delay of 0.58 ns and about 0.3 to 0.4 ns of
-comparator and hold latch leave no room for that. The next attempts would
-add a second pair of lines launched half a clock edge later (a decision
-every 0.5 ns), start the S1 and S2 pull-down and the S3 enable from the
-hold latches instead of from SW, and shorten the lines with the slope
-budget recomputed.
+## 5 Mismatch, power and start-up
 
-## 3 Design failures
+MISMATCH_TEXT
+
+## 6 Design failures
 
 Each failure below was met in simulation, and the fix is in the circuit or
-code named.
+code named. Items 1 to 15 are from the first cut.
 
 1. The first line sizing made the variable line slower at rest and gave
    0.5 to 0.7 ps/mV. The pull-up devices were not the limit of most
@@ -193,17 +229,57 @@ code named.
     print line, `>` is a redirect, and vectors of an earlier plot are gone
     after `reset`. The benches print one figure a line, use `gt`, and keep
     results in `set` variables between runs.
+16. Fed from one starved ramp per stage with the starving device ahead of
+    its switch, a pfet_01v8 line gave 0.07 to 0.6 ps/mV, because the
+    device's drain charges to VL while its switch is off and dumps into
+    the stage output. With the switch on the supply side the ramps were
+    too slow for the narrow CLKD pulse. The line now has one starved ramp
+    per half-line and a precharged drain (item 21).
+17. In a chain of starved stages, the stage that senses a starved ramp is
+    itself starved and trips near the NMOS threshold, so the falling edge
+    carried only 0.29 ps/mV. Each half-line now has one ramp, sensed by a
+    plain inverter near half its supply.
+18. The sense inverters and output buffers on VDD made the constant line
+    faster in a droop, because an inverter on VDD fed from VFILT takes a
+    head start of VDD - VFILT that the droop takes away. The ring's
+    threshold in operation sat near 90 mV for a 40 mV trim. Everything
+    after a line's switch now runs on that line's supply, and a droop in
+    operation sets SW within 0.7 mV of the FORCE read (section 4).
+19. Two pump dummies on each variable pin made the variable line 12 ps
+    slower than the constant line at equal supplies, because the pump's
+    gates on the clock pins sit over nodes that follow the pin. One dummy
+    of 0.75 um is kept, and the offset is -1.5 mV at tt.
+20. Between ramps the starving device's drain recharged through the
+    starving device itself at about 13 uA, so each ramp started from a
+    state set by the previous ones, and a step in VDD showed in full only
+    two decisions later. A PMOS now precharges the drain in the other
+    half-period.
+21. VBP, with 3 pF to VFILT, started near VFILT at power-up and took over
+    100 ns to fall on the 10 uA replica sink, and IBIAS alone charged the
+    bias line in about 100 ns. The start-up assist pulls VBP low, adds
+    current into the IBIAS node, and ties VFILT to VDD for about 30 ns.
+22. The operating point, found with the clock still, leaves the filter
+    with its static current only, where the threshold sits near zero. The
+    first decisions of every macro deck set SW, and the dump and its
+    100 ns refill disturbed the first hold, which scattered the threshold
+    reads by 2 to 15 mV from code to code. The decks start VFILT at the
+    level that the code law expects with the clock running, and every
+    bench still holds five filter time constants before it measures. The
+    read now repeats within 0.04 mV (section 4).
+23. At a 100 ps time step the line slope at fast read 0.54 ps/mV where 20
+    and 50 ps gave 0.23 ps/mV, and the code 0 threshold moved by several
+    mV. Every macro deck now runs at a 20 ps step. Codes 0 and 1 then move
+    by 0.05 mV or less when the step is halved to 10 ps (section 4).
+24. wrdata printed seven digits, so two time points near 360 ns printed
+    equal and the ring reader rejected the record. The decks print 12.
+25. A delayed reset of each ramp, meant to hold the line output high
+    longer for the comparator, left only 0.09 ns to clear the falling
+    half-line in the narrow CLKD pulse at tt, and its output stuck high.
+    It was dropped.
+26. One shared starving device of 64 um2 per line, for matching, slowed
+    the ramps to 405 and 516 ps at tt and made the slope erratic. It was
+    dropped, and offset_sigma carries the cost (section 5).
 
-## 4 Simulation cost
+## 7 Simulation cost
 
-One active ring of the whole macro on the bench network, 554 ns of
-transient at tt, took 34.9 s of CPU, so the simulation rate is about
-0.95 us of transient per CPU minute. The spec check of the whole
-`signoff run` took 1121 to 1309 s on this machine's 2 cores, about 37 to
-44 CPU minutes, or about 6 minutes on 8 cores, inside the 30 minutes that
-CI aims at. The
-longest single run is the codes bench (32 codes, a coarse and a fine sweep
-each), about 5 to 7 CPU minutes, and it runs alone once the other benches
-are done. Each ringing run (trim, passive ring and four active rings of
-554 ns) takes about 4 CPU minutes, each trim 1 to 2, and each offset sample
-about 0.3. The block benches take 12 to 25 s each.
+SIMCOST_TEXT
