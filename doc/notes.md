@@ -144,15 +144,104 @@ low misses its 0.35 ns budget by 11 ps, as at slow.
 
 ## 3 Ringing
 
-RINGING_TEXT
+Row suppression_typical is met. The ringing bench trims the macro at 27 C,
+rings the passive 200 pF, and then steps the load at eight phases spread
+over one 2 ns clock period. The worst phase is the figure of the row. The
+results of `signoff run` on the schematic (ringing at tt, slow and fast)
+are listed below. Latency runs from the rail's 40 mV crossing to the link
+carrying half its first peak.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Trimmed code and V_SW | 21, 39.5 mV | 19, 40.0 mV | 23, 40.5 mV |
+| Passive peak-to-peak | 177.46 mV | 173.09 mV | 181.89 mV |
+| Active peak-to-peak, worst phase | 104.30 mV | 112.58 mV | 113.27 mV |
+| Suppression, worst and best phase | 4.62, 5.90 dB | 3.74, 4.66 dB | 4.11, 5.97 dB |
+| Latency to the link, over the phases | 1.00 to 1.46 ns | 1.35 to 1.83 ns | 1.01 to 1.73 ns |
+| SW toggles from 300 to 400 ns | 0 | 0 | 0 |
+
+The behavioural estimate behind the plan gave 5.2, 4.0 and 5.5 dB at the
+budget's latencies. The transistors stay about 0.5 to 1.4 dB below it,
+because the worst phases take 1.5 to 1.8 ns where the budget summed to
+about 1.2 ns, and the link current falls as B1 rises (design review,
+R4.4). Where the release latency prints as none, the link stayed above half
+its first peak until the rail had recovered and the next decision cleared
+it.
+
+The ringing figure moved with the design as listed below, each at the worst
+of eight phases at tt with the circuit then in place.
+
+| Step | Worst phase |
+|---|---|
+| First cut, one decision a clock edge (four phases) | -1.77 dB |
+| Doubled clock, single state, metered array, sense inverters on VDD | 1.59 dB |
+| Sense inverters on the line's supply | 2.36 dB |
+| Output buffers on the line's supply | 2.87 dB |
+| Drain precharge of the starving devices | 3.16 dB |
+| 20 ps time step, law re-solved, pin loads balanced | 4.62 dB |
+
+The first five steps ran at a 100 ps time step, which item 23 of section 6
+shows to be too coarse.
 
 ## 4 Threshold, trim and code law
 
-THRESHOLD_TEXT
+The codes bench reads V_SW at every code by a FORCE sweep in 0.5 mV steps
+and then 0.05 mV steps, and logs VDD - VFILT at rest. Their difference is
+the detector's offset, -1.5 mV at tt (codes/tt). The bank is re-solved for
+a line current of about 97 uA: a 1.05 kohm poly base and a unit of 0.1 of
+its conductance. CODES_TEXT
+
+The trim procedure lands every one of 18 samples within 38.0 to 43.0 mV
+(signoff run, trim at tt, slow and fast, six samples each). With the 27 C
+code held, V_SW reads 35.5 mV at -40 C and 44.5 mV at 105 C (signoff run,
+held), inside 28 to 52 mV.
+
+The read repeats within 0.04 mV: four fine reads of code 16, each from its
+own start so that the 0.05 mV steps fall on a different grid, gave 36.60 to
+36.64 mV (repeat/tt, before the law was re-solved). The scatter of the
+first cut came from the start of every deck, where SW set and a dump and
+its refill disturbed the first hold (section 6, item 22). Halving the time
+step from 20 to 10 ps moves codes 0 and 1 by 0.05 and 0 mV, and their step
+reads 0.50 and 0.55 mV (timestep/tt, DR8, before the law was re-solved).
+
+A droop through the package in operation sets SW where the FORCE read
+says it will (force_check/tt, DR7). After trim at 39.5 mV, a regulator step
+that droops the rail by 39.6 mV against VFILT leaves SW low, and one of
+40.7 mV sets it, so the read through FORCE is 0.6 mV from the threshold in
+operation.
 
 ## 5 Mismatch, power and start-up
 
-MISMATCH_TEXT
+Row offset_sigma is not met. Over the 20 mismatch samples at code 16 the
+untrimmed V_SW spreads far wider than the 4 mV sigma of the row (signoff
+run, offset). OFFSET_TEXT The plan's estimate took the starving devices
+alone, 3.5 mV each. The larger part comes from the sense inverters: a
+minimum inverter's trip has about 10 mV of sigma, and the starved ramp that
+it senses rises at about 1 mV/ps, so the trip error reaches V_SW at about
+the line's 1 ps/mV. The next attempts are sense inverters of several times
+the area with the ramp capacitance re-balanced, and one starving device
+shared by both half-lines once the ramps have room for its drain. Only one
+attempt was made in this revision (section 6, item 26), so the row stands
+pending without the three attempts that would let it stand unmet.
+
+The offset bench also reads each latch's threshold. At the three corners
+without mismatch the two latches differ by 1.5, 0 and 3.5 mV (offset at tt,
+slow and fast). Over the samples the spread between the latches exceeds
+the hysteresis in some samples, where one latch never sets in the sweep
+and SW toggles between them (DR15).
+
+The quiescent current is 391 uA at tt (signoff run, idle, averaged over 100
+clock periods), inside the row's 400 uA and above the plan's 360 uA. It is
+split as filter with the constant line 122 uA, variable line and input
+stages 107 uA, doubler 71 uA, comparator 72 uA and array 35 uA (idle
+deck with a probe on each block's supply, before the last trims of the
+static sink and line buffers), plus IBIAS.
+
+SW is quiet and VFILT within 5 mV of its final level 54, 70 and 79 ns after
+VDD reaches 1.62 V at tt, slow and fast (signoff run, startup). SW is set
+for up to 39 ns during the ramp at tt and fast while the threshold is
+still forming. A clock stopped while SW is high clears it in 3.0, 4.7 and
+2.8 ns, and a power-up with CLK held low never sets it.
 
 ## 6 Design failures
 
@@ -221,10 +310,10 @@ code named. Items 1 to 15 are from the first cut.
 13. The fine sweep of the codes bench restarted 10 mV nearer VDD when it
     began past the threshold, which overshot a window of 0.6 mV. It now
     restarts twenty of its own steps nearer VDD over a 1.5 mV window.
-14. After a 20 ns power-up ramp SW stays high for 125 to 144 ns. VBP is
-    dragged up with VFILT while the filter charges, so the lines do not
-    run until VFILT has nearly settled, and the hold latches start in any
-    state. This is not fixed, and row startup stands pending.
+14. After a 20 ns power-up ramp SW stayed high for 125 to 144 ns. VBP was
+    dragged up with VFILT while the filter charged, so the lines did not
+    run until VFILT had nearly settled, and the hold latches started in any
+    state. The start-up assist of item 21 fixed it.
 15. In ngspice's control language a failed measure drops every vector of a
     print line, `>` is a redirect, and vectors of an earlier plot are gone
     after `reset`. The benches print one figure a line, use `gt`, and keep
