@@ -78,15 +78,16 @@ The faults of the first review are listed below.
      - moderate
      - Equal MIM decoupling after each line's supply select, and a 10 ohm
        FORCE source in every bench.
-     - Trim against a droop through the package in normal operation is not
-       run yet, and is listed as pending.
+     - ``force_check`` (trim against a droop through the package in
+       operation). See 7.
    * - DR8
      - 0.5 mV FORCE steps cannot resolve the lowest code steps, and a
        0.5 mV sweep of every code is too long.
      - moderate
      - The ``codes`` bench refines each threshold in 0.05 mV steps over the
        last 0.5 mV.
-     - ``codes``. The time-step check is not run yet and is pending.
+     - ``codes``, and ``timestep`` (codes 0 and 1 at two time steps).
+       See 7.
    * - DR9
      - At ss, 1.62 V and -40 C both ends of S3 sit near mid-rail, where a
        standard-threshold switch barely conducts.
@@ -337,7 +338,8 @@ description of the change. The findings are listed below.
 =========
 
 The results of the runs named above are listed below. Every figure comes
-from the schematic.
+from the schematic. DR1 to R3.7 were run on the first cut, DR12 to R4.4 on
+the latency revision.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +390,60 @@ from the schematic.
      - The procedure runs as written. One fast sample lands at 47 mV.
    * - R3.1
      - Hold latch per StrongARM and SW as their OR, in the comparator.
-     - Fixed in the circuit. The spread per sample is not recorded yet.
+     - Replaced in the revision by one set-reset state and a fast
+       hysteresis, with each latch's threshold read per sample (DR15).
    * - R3.2, R3.3
      - ``array``: SW to S3 on 0.44 to 0.78 ns, refill sum 4.6 to 4.8 mA.
      - Measured. Both stay above the plan's budgets.
+   * - DR12
+     - ``array`` at tt, slow, fast, ss 1.98 V and ff 1.62 V: refill peak
+       3.46 to 4.15 mA and droop 9.4 to 13.9 mV after a full flip; S1 and
+       S2 closed 98 to 137 ns after release; at most 0.01 pC through S2, S3
+       and S1 at either edge; a second rise 5 ns into the return moves 0.4
+       to 5 pC with a refill peak of 3.3 to 3.9 mA.
+     - Held.
+   * - DR13
+     - ``detector``: SW set and held from 50 to 300 mV below VFILT at tt,
+       slow, fast and the four crossings. ``line``: the variable pulse is
+       swallowed from 50 to 100 mV of droop at slow and from 200 mV at tt.
+     - Held by the reset of each half-line in place of a current floor.
+   * - DR14
+     - ``array``: S3 at the start of a dump 25.05 to 31.7 mA over the five
+       conditions and 25.1 to 31.7 mA at the crossings.
+     - Held, at the edges of the window.
+   * - DR15
+     - ``comparator``: hysteresis 5.5 to 7.0 ps. ``offset``: the latches
+       differ by 0 to 3.5 mV at the three corners, and by more than the
+       hysteresis in some mismatch samples.
+     - Not held in every sample. Row offset_sigma is pending.
+   * - DR16
+     - ``held``: 35.5 mV at -40 C and 44.5 mV at 105 C with the 27 C code.
+     - Held on the schematic.
+   * - DR17
+     - ``array``: DUMP to S3 at half current 0.203 to 0.344 ns.
+       ``ringing``: 1.00 to 1.83 ns from the 40 mV crossing to the link at
+       half current over eight phases and three corners.
+     - Held. The loop meets 3 dB at every corner.
+   * - DR18
+     - ``idle``: 391 uA at tt over 100 clock periods.
+     - The row's 400 uA is met, the plan's 360 uA is not.
+   * - DR19
+     - ``startup``: a clock stopped with SW high clears it in 2.8 to 4.7
+       ns, and a power-up with CLK held low never sets it.
+     - Held.
+   * - DR20
+     - Design notes, section 7: 158 CPU minutes and 39.5 minutes on 8
+       cores for the whole run, the codes bench alone about 31 minutes.
+     - Measured. Over CI's 30-minute aim.
+   * - DR7
+     - ``force_check`` at tt: FORCE read 39.5 mV, a droop in operation of
+       39.6 mV leaves SW low and one of 40.7 mV sets it.
+     - Held, 0.6 mV apart.
+   * - DR8
+     - ``timestep`` at tt: codes 0 and 1 move by 0.05 and 0 mV from a 20
+       to a 10 ps step, and their step reads 0.50 and 0.55 mV.
+     - Held at 20 ps. At 100 ps the reads were wrong by several mV.
+   * - R4.1 to R4.4
+     - See section 6.
+     - R4.1 and R4.4 stay open.
+

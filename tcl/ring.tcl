@@ -32,7 +32,7 @@ proc ring::window {times values t_from t_to} {
         }
         set previous $time
     }
-    # Printed times carry about seven digits, so an edge that misses the
+    # Printed times are rounded, so an edge that misses the
     # record by less than a millionth of its span is taken as on it.
     set slack [expr {1e-6 * ([lindex $times end] - [lindex $times 0])}]
     if {$t_from < [lindex $times 0] && $t_from >= [lindex $times 0] - $slack} {

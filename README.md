@@ -92,28 +92,35 @@ Each names its run.
 
 The figures below are from `signoff run signoff/andecap.toml` on the
 schematic, with rows that are not met marked. The limits are the
-specification's.
+specification's. Three rows ask for the extracted detector, so they stay
+open in `signoff/pending` although the schematic meets them.
 
-| Row | Limit | Result | Met |
+| Row | Limit | Result (schematic) | Met |
 |---|---|---|---|
-| suppression_typical (tt) | at least 3 dB | -1.77 dB | no |
-| suppression (tt, slow, fast) | at least 3 dB, extracted | -1.77 to -0.45 dB | no |
+| suppression_typical (tt) | at least 3 dB | 4.62 dB, worst of eight phases | yes |
+| suppression (tt, slow, fast) | at least 3 dB, extracted | 4.62, 3.74, 4.11 dB | schematic only |
+| suppression_stretch | at least 6 dB | 3.74 to 4.62 dB | no (stretch) |
 | loop_settles | 0 toggles | 0 at every corner | yes |
-| trim_landing (18 samples) | 35 to 45 mV, extracted | 36.5 to 47 mV | no |
-| held_over_temperature | 28 to 52 mV, extracted | 38.5 mV at -40 C, 53 mV at 105 C | no |
-| code_monotonic | step at least 0 mV | -3.45 mV | no |
-| code_span_low | at most 20 mV | 10.65 mV | yes |
-| code_span_high | at least 75 mV | 74.45 mV | no |
-| code_step | at most 8 mV | 11.25 mV | no |
-| offset_sigma (20 samples) | at most 4 mV | 6.95 mV | no |
-| untrimmed_mid (stretch) | 25 to 55 mV | 23 to 39 mV | no |
+| trim_landing (18 samples) | 35 to 45 mV, extracted | 38.0 to 43.0 mV | schematic only |
+| held_over_temperature | 28 to 52 mV, extracted | 35.5 mV at -40 C, 44.5 mV at 105 C | schematic only |
+| code_monotonic | step at least 0 mV | 0.50 mV | yes |
+| code_span_low | at most 20 mV | 18.2 mV | yes |
+| code_span_high | at least 75 mV | 81.15 mV | yes |
+| code_step | at most 8 mV | 7.45 mV | yes |
+| offset_sigma (20 samples) | at most 4 mV | 16.2 mV over 19 samples, one gave no value | no |
+| untrimmed_mid (stretch) | 25 to 55 mV | 31, 33, 34 mV at tt, slow, fast without mismatch | yes (stretch) |
 | ripple_immunity | 0 toggles at 15 mV | 0 at every corner | yes |
-| quiescent (tt) | at most 400 uA | 259 uA | yes |
-| startup | at most 100 ns | 125 to 144 ns | no |
+| quiescent (tt) | at most 400 uA | 391 uA | yes |
+| startup | at most 100 ns | 54, 70, 79 ns | yes |
 | model_agreement | at most 1 dB | no model yet | no |
 
-Every row that is not met stands in `signoff/pending` with its reason. The
-block bench results and the ringing analysis are in the design notes.
+Every row that is not met stands in `signoff/pending` with its reason,
+together with the parts not built yet and the block budgets of the plan
+that the schematic misses. The block bench results, the crossings and the
+ringing analysis are in the design notes. The whole `signoff run` took
+39.5 minutes on 8 cores and 158 CPU minutes in CI (`bash .ci/run` on a
+clean clone), which is over the 30 minutes that CI aims at (design notes,
+section 7).
 
 ## 4 Trim
 

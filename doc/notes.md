@@ -189,7 +189,10 @@ The codes bench reads V_SW at every code by a FORCE sweep in 0.5 mV steps
 and then 0.05 mV steps, and logs VDD - VFILT at rest. Their difference is
 the detector's offset, -1.5 mV at tt (codes/tt). The bank is re-solved for
 a line current of about 97 uA: a 1.05 kohm poly base and a unit of 0.1 of
-its conductance. CODES_TEXT
+its conductance. V_SW runs from 18.2 mV at code 0 to 81.15 mV at code 31,
+every step is positive (the smallest 0.50 mV, at the bottom) and the
+largest is 7.45 mV, at the top (signoff run, codes). Code 16 reads
+31.0 mV, and 40 mV falls between codes 21 and 22 with a step of 2.25 mV.
 
 The trim procedure lands every one of 18 samples within 38.0 to 43.0 mV
 (signoff run, trim at tt, slow and fast, six samples each). With the 27 C
@@ -214,7 +217,10 @@ operation.
 
 Row offset_sigma is not met. Over the 20 mismatch samples at code 16 the
 untrimmed V_SW spreads far wider than the 4 mV sigma of the row (signoff
-run, offset). OFFSET_TEXT The plan's estimate took the starving devices
+run, offset). The 19 samples that gave a value read 2.0 to 63.0 mV, a
+sigma of 16.2 mV. Sample 8 gave none, because one latch was already set
+at the first step of a sweep that had restarted down to 1 mV, and the
+bench stops there. The plan's estimate took the starving devices
 alone, 3.5 mV each. The larger part comes from the sense inverters: a
 minimum inverter's trip has about 10 mV of sigma, and the starved ramp that
 it senses rises at about 1 mV/ps, so the trip error reaches V_SW at about
@@ -226,9 +232,10 @@ pending without the three attempts that would let it stand unmet.
 
 The offset bench also reads each latch's threshold. At the three corners
 without mismatch the two latches differ by 1.5, 0 and 3.5 mV (offset at tt,
-slow and fast). Over the samples the spread between the latches exceeds
-the hysteresis in some samples, where one latch never sets in the sweep
-and SW toggles between them (DR15).
+slow and fast). Over the mismatch samples the two latches agree within
+0.5 mV in 11 samples and differ by 15 mV in one. In 7 samples one latch
+never sets in the sweep, so the spread exceeds the hysteresis there and SW
+toggles between the latches (DR15).
 
 The quiescent current is 391 uA at tt (signoff run, idle, averaged over 100
 clock periods), inside the row's 400 uA and above the plan's 360 uA. It is
@@ -371,4 +378,26 @@ code named. Items 1 to 15 are from the first cut.
 
 ## 7 Simulation cost
 
-SIMCOST_TEXT
+The whole `signoff run` in `bash .ci/run` on a clean clone took 39.5
+minutes on this machine's 8 cores and 158 CPU minutes. An earlier run of
+the same circuits took 44.5 minutes and 163 CPU minutes, and the times
+below are from that run. The time of each bench run is listed below, as wall time
+of one run on one of the eight shared cores.
+
+| Bench | Runs | Seconds a run |
+|---|---|---|
+| codes | 1 | 1835 |
+| ringing (trim, passive ring, eight active rings) | 3 | 753 to 815 |
+| trim | 18 | 177 to 417 |
+| held | 2 | 220 to 224 |
+| ripple | 3 | 220 to 235 |
+| offset | 23 | 30 to 118 |
+| startup | 3 | 108 to 117 |
+| idle | 1 | 31 |
+
+The codes bench runs alone for its last 20 minutes, so it sets the wall
+time, and the run misses CI's 30-minute aim. It is long because the 20 ps
+time step (section 6, item 23) and the hold of five filter time constants
+at every code add up over 64 sweeps. The block benches take 3 to 60 s of
+CPU each (doubler 3 to 5 s, comparator 12 to 17 s, line 39 to 42 s,
+detector 48 to 59 s, array 28 to 36 s).
