@@ -19,11 +19,8 @@ namespace eval macro {
     variable ibias       10u
 
     # Series link current, read on the limiter fingers of the array
-    variable link_devices {}
-    foreach finger {a b c d e f g h i j k l} {
-        lappend link_devices "xl$finger sky130_fd_pr__nfet_01v8_lvt"
-    }
-    unset finger
+    variable link_fingers {a b c d e f g h i j k l}
+    variable link_model   sky130_fd_pr__nfet_01v8_lvt
 }
 
 # ----------------------------------------------------------------------------
@@ -164,9 +161,11 @@ proc macro::passive {} {
 # Current through the array's series link, as an expression of the saved
 # device currents
 proc macro::link_saves {} {
+    variable link_fingers
+    variable link_model
     set saves {}
-    foreach device $macro::link_devices {
-        lappend saves "@m.xmac.xarr.[lindex $device 0].m[lindex $device 1]\[id\]"
+    foreach finger $link_fingers {
+        lappend saves "@m.xmac.xarr.xl$finger.m$link_model\[id\]"
     }
     return $saves
 }
