@@ -5,15 +5,28 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff ringing sim crossings pending clean
+.PHONY: check test signoff layout ringing sim crossings pending clean
 
 check: test signoff
 
 test:
 	tclsh tests/all.tcl
 
+# The drawn detector: build/gds/andecap_detector.gds from the Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/andecap_detector.gds
+
+build/gds/andecap_detector.gds: layout/andecap_detector.tcl
+	rm -rf build/layout && mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/andecap_detector.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	test -s build/layout/andecap_detector.gds || { tail -20 build/layout/magic.log; exit 1; }
+	cp build/layout/andecap_detector.gds $@
+
 # Every configuration, whole. The last line of each run is its verdict.
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -22,11 +35,11 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-ringing:
+ringing: layout
 	signoff sim signoff/andecap.toml ringing --corner $(CORNER)
 
 # One bench at one corner: make sim BENCH=line CORNER=slow
-sim:
+sim: layout
 	signoff sim signoff/andecap.toml $(BENCH) --corner $(CORNER)
 
 # Block benches at the corner crossings, outside CI. Logs in build/crossings.

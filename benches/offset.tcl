@@ -8,12 +8,10 @@ source [file join [file dirname [file normalize [info script]]] .. tcl andecap.t
 # Once SW is set, the hysteresis load delays the variable edges by a few mV
 # worth, so a latch that sets in the same step as SW may lie up to that much
 # above the step.
-set sweep::latch_nodes {
-    latch_a xmac.xdet.xcomp.set_a_n
-    latch_b xmac.xdet.xcomp.set_b_n
-}
-
 macro::main {
+    set sweep::latch_nodes [list \
+        latch_a [macro::detector_node xcomp.set_a_n] \
+        latch_b [macro::detector_node xcomp.set_b_n]]
     set record [sweep::threshold mid 16 ""]
     set level  [expr {$macro::vdd / 2.0}]
     set thresholds {}

@@ -196,30 +196,4 @@ XKIN  OK_N      KEEP      VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 XKOP  OK        OK_N      VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 XKON  OK        OK_N      VSS       VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-CWCKP  CKP       VSS 3f
-CWCKN  CKN       VSS 3f
-CWINP  INP       VSS 3f
-CWINN  INN       VSS 3f
-CWSA   SET_A_N   VSS 1f
-CWRA   RESET_A_N VSS 1f
-CWSB   SET_B_N   VSS 1f
-CWRB   RESET_B_N VSS 1f
-CWDAS  DRAIN_AS  VSS 0.5f
-CWDAR  DRAIN_AR  VSS 0.5f
-CWDBS  DRAIN_BS  VSS 0.5f
-CWDBR  DRAIN_BR  VSS 0.5f
-CWSTA  SET_A     VSS 1f
-CWSTB  SET_B     VSS 1f
-CWSTN  STATE_N   VSS 2f
-CWST   STATE     VSS 0.5f
-CWSW   SW        VSS 5f
-CWSWB  SWB       VSS 2f
-CWDMP  DUMP      VSS 3f
-CWOK   OK        VSS 3f
-CWKP   KEEP      VSS 1f
-
 .ends andecap_comparator

@@ -63,15 +63,4 @@ XSNF  SF    NF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 XOPF  OUTN  SF    VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 XONF  OUTN  SF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-CWIB  INB   VSS 1f
-CWNR  NR    VSS 1.5f
-CWNF  NF    VSS 1.5f
-CWSR  SR    VSS 1f
-CWSF  SF    VSS 1f
-CWVL  VL    VSS 10f
-
 .ends andecap_delay_line

@@ -23,13 +23,14 @@ XNG   CKB   VDD   CKA   VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.1
 * Quarter-period delay
 * ----------------------------------------------------------------------------
 
-* Two RC sections, each read by an inverter. Every CLK edge then passes one
+* Two RC sections, each read by an inverter (the kit's 0.35 um poly
+* resistor, the width its layout generator draws). Every CLK edge then passes one
 * rising and one falling ramp, so the receivers' threshold error cancels.
-XRD1  CKT   RD1   VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRD1  CKT   RD1   VSS sky130_fd_pr__res_high_po_0p35 l=40
 XPD1  D1    RD1   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XND1  D1    RD1   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-XRD2  D1    RD2   VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRD2  D1    RD2   VSS sky130_fd_pr__res_high_po_0p35 l=40
 XPD2  DLT   RD2   VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XND2  DLT   RD2   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -47,18 +48,5 @@ XPB   X     DLB   CKT   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.2
 
 XPO   CLKD  X     VDD   VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 XNO   CLKD  X     VSS   VSS sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.18 as=0.18 pd=1.84 ps=1.84
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-CWCKA CKA   VSS 1f
-CWCKB CKB   VSS 1f
-CWCKT CKT   VSS 1f
-CWD1  D1    VSS 0.5f
-CWDLT DLT   VSS 1f
-CWDLB DLB   VSS 1f
-CWX   X     VSS 1f
-CWCD  CLKD  VSS 4f
 
 .ends andecap_doubler

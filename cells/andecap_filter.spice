@@ -9,8 +9,10 @@
 * ----------------------------------------------------------------------------
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
-* 27 C to 105 C against 9 % for a triode PMOS
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po w=2 l=4.1
+* 27 C to 105 C against 9 % for a triode PMOS. 2.85 um is the nearest
+* width the kit's generator draws; 6.35 um long gives the 866 ohm of the
+* law at tt, 27 C.
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=6.35
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is about a
@@ -35,7 +37,7 @@ XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.3   l=1 ad=0.67 as=0.67 pd
 * 30 ns after the ramp. XST charges the 40 pF at about 7 mA. Nothing draws
 * current once TIMER is at VSS.
 XCT   TIMER VDD   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRT   TIMER VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRT   TIMER VSS   VSS sky130_fd_pr__res_high_po_0p35 l=43
 XTIP  STARTB TIMER VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTIN  STARTB TIMER VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XST   VFILT STARTB VDD  VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
@@ -55,10 +57,8 @@ XSV   VBP   START  VSS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 * Filter capacitor
 * ----------------------------------------------------------------------------
 
-XCF1  VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-XCF2  VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-XCF3  VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
-XCF4  VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
+* 24 units of 28.8 um, 40.3 pF: the kit's generator draws units up to 30 um
+XCF   VFILT VSS sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8 m=24
 
 * ----------------------------------------------------------------------------
 * Bias mirror
@@ -72,7 +72,7 @@ XNS1  VBP   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XNS3  VFILT VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bias line low-pass, about 9 ns with its decoupling
-XRBN  IBIAS VBN   VSS sky130_fd_pr__res_high_po w=0.35 l=21
+XRBN  IBIAS VBN   VSS sky130_fd_pr__res_high_po_0p35 l=21
 
 * Replica diode hung from VFILT, the starving devices' type and length, so
 * each starving device carries about 13 uA, 4/3 of the replica's, and sits
@@ -80,7 +80,7 @@ XRBN  IBIAS VBN   VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Bias decoupling
-XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 m=2
 XCBN  VBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * ----------------------------------------------------------------------------
@@ -90,17 +90,5 @@ XCBN  VBN   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * IBA, twice IBIAS, meters the array's link and refill
 XNA1  IBA   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNA2  IBA   VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-CWF   VFILT VSS 20f
-CWBP  VBP   VSS 10f
-CWBN  VBN   VSS 10f
-CWTM  TIMER VSS 2f
-CWST  STARTB VSS 5f
-CWSA  START VSS 2f
-CWBA  IBA   VSS 10f
 
 .ends andecap_filter

@@ -18,6 +18,9 @@ namespace eval macro {
     variable pin_r       1k
     variable ibias       10u
 
+    # The top: the macro, or the detector with the array's input stage
+    variable wrapper     cells/andecap.spice
+
     # Series link current, read on the limiter fingers of the array
     variable link_fingers {a b c d e f g h i j k l}
     variable link_model   sky130_fd_pr__nfet_01v8_lvt
@@ -58,16 +61,38 @@ proc macro::include_lines {temp} {
     variable root
     variable header
     variable netlist
+    variable wrapper
     set lines [list ".include $header" ".include $netlist"]
-    foreach cell {andecap_detector andecap} {
-        lappend lines ".include [file join $root cells $cell.spice]"
+    # The detector's wiring comes from cells/ unless the netlist holds the
+    # drawn detector
+    if {![drawn]} {
+        lappend lines ".include [file join $root cells andecap_detector.spice]"
     }
+    lappend lines ".include [file join $root $wrapper]"
 
     # The trim procedure fixes its own temperature.
     if {$temp ne ""} {
         lappend lines ".temp $temp"
     }
     return [join $lines \n]
+}
+
+# Whether the netlist holds the drawn detector, whose inner nets are flat:
+# xcomp/set_a_n is xcomp_set_a_n there.
+proc macro::drawn {} {
+    variable netlist
+    set fh [open $netlist]
+    set text [read $fh]
+    close $fh
+    return [regexp -nocase -line {^\.subckt\s+andecap_detector\s} $text]
+}
+
+# A net inside the detector, by its path in the schematic
+proc macro::detector_node {path} {
+    if {[drawn]} {
+        return "xmac.xdet.[string map {. _} $path]"
+    }
+    return "xmac.xdet.$path"
 }
 
 # Package, other on-chip capacitance and load step. With t_step empty
