@@ -174,7 +174,7 @@ proc row {name groups} {
 
 # Devices and their x in each row
 proc make_rows {} {
-    global rows pins placed extent dev_gap well_gap
+    global rows pins placed extent width dev_gap well_gap
     foreach r $rows {
         lassign $r name groups
         set list {}
@@ -183,6 +183,11 @@ proc make_rows {} {
         set g 0
         foreach group $groups {
             incr g
+            # {SKIP w}: w um of empty row
+            if {[lindex $group 0] eq "SKIP"} {
+                set x [expr {$x + [lindex $group 1]}]
+                continue
+            }
             set body [lindex $group 0]
             set devs {}
             set kind ""
@@ -234,11 +239,12 @@ proc make_rows {} {
             foreach pin [dict get $d pins] {
                 lassign $pin net side dx dy layer
                 lappend pins [list $net $name.$side [expr {$px+$dx}] \
-                                  [expr {$dy - [dict get $d base]}] $layer]
+                                  [expr {$dy - [dict get $d base]}] $layer [dict get $d name]]
             }
         }
         set placed($name) $list
         set extent($name) [list $below $above]
+        set width($name) $x
     }
 }
 
@@ -251,7 +257,18 @@ proc make_rows {} {
 # channel the nets take tracks from the devices outwards, the leftmost
 # first, and share a track where their spans leave 0.8 um between them.
 
-array set trunk_at {}
+# The trunks that reach the filter capacitor's channel pass the smaller
+# capacitors at their right, 1.34 um or more from any capacitor (capm.11)
+array set trunk_at {VFILT 166.4 VSS 167.2}
+
+# The half-lines' own nets and outputs rise at the same terminal of each
+# half-line, so that the lines are drawn alike
+foreach which {C V} {
+    foreach {net device} {NR XPIR NF XPIF SR XSPR SF XSPF PR XPCR PF XPCF} {
+        set trunk_at(${which}_$net) ${which}_$device
+    }
+}
+array set trunk_at {CKP C_XOPR INP V_XOPR CKN C_XOPF INN V_XOPF}
 
 proc plan_wiring {} {
     global rows pins trunk_at trunk tracks ntracks chan_index trunk_pitch
@@ -268,8 +285,19 @@ proc plan_wiring {} {
         dict set chans $net $ch 1
         dict lappend xs "$net $ch" $x
     }
+    # Written trunks first, then the others around them and around the
+    # capacitors' via stacks
     set used {}
-    foreach net [lsort [dict keys $chans]] {
+    foreach p $pins {
+        lassign $p net ch x rel layer
+        if {$layer in {m4 m4s}} {
+            lappend used [list $x $chan_index($ch) $chan_index($ch)]
+        }
+    }
+    set nets [lsort [dict keys $chans]]
+    set nets [concat [lmap n $nets {expr {[info exists trunk_at($n)] ? $n : [continue]}}] \
+                     [lmap n $nets {expr {[info exists trunk_at($n)] ? [continue] : $n}}]]
+    foreach net $nets {
         set chs [dict keys [dict get $chans $net]]
         if {[llength $chs] < 2} { continue }
         set idx {}
@@ -280,8 +308,18 @@ proc plan_wiring {} {
         }
         set lo [tcl::mathfunc::min {*}$idx]
         set hi [tcl::mathfunc::max {*}$idx]
-        if {[info exists trunk_at($net)]} {
+        if {[info exists trunk_at($net)] && [string is double $trunk_at($net)]} {
             set tx $trunk_at($net)
+        } elseif {[info exists trunk_at($net)]} {
+            # At the net's terminal on the device named
+            set tx ""
+            foreach p $pins {
+                if {[lindex $p 0] eq $net && [lindex $p 5] eq $trunk_at($net)} {
+                    set tx [lindex $p 2]
+                    break
+                }
+            }
+            if {$tx eq ""} { error "trunk_at: $net has no terminal on $trunk_at($net)" }
         } else {
             set all [lsort -real $all]
             set tx [expr {round([lindex $all [expr {[llength $all]/2}]]/$trunk_pitch)*$trunk_pitch}]
@@ -346,25 +384,24 @@ proc plan_wiring {} {
 # or L_ROLE of a line; equal_span(ROW.SIDE): pairs of nets drawn at equal
 # length; isolated: nets whose neighbouring tracks stay empty. Track 0 is
 # the nearest to the devices. The line outputs, which the comparator races,
-# are drawn at equal length with no neighbour on the next track.
+# are drawn at equal length with no neighbour on the next track, and the two
+# of each race four tracks apart; so are the two lines' starved nodes.
 array set track_at {
     line_half.down,NR 0   line_half.down,NF 0   line_half.down,PR 1   line_half.down,PF 1
     line_half.down,SR 2   line_half.down,SF 2
     line_half.up,NR 0     line_half.up,NF 0     line_half.up,SR 1     line_half.up,SF 1
     line_half.up,CLKD 2   line_half.up,C_INB 3  line_half.up,V_INB 4
 }
-set isolated {CKP INP CKN INN}
+set isolated {CKP INP CKN INN C_PR V_PR C_PF V_PF RD1 RD2}
 foreach ch {comp_n1.up comp_p1.up comp_n2.down comp_p2.up} {
-    array set track_at [list $ch,CKP 1 $ch,INP 3 $ch,CKN 5 $ch,INN 7]
+    array set track_at [list $ch,CKP 1 $ch,CKN 3 $ch,INP 5 $ch,INN 7]
 }
-array set track_at {line_half.down,CKP 4 line_half.down,INP 6 line_half.down,CKN 8 line_half.down,INN 10}
+array set track_at {dbl_res.down,RD1 0 dbl_res.down,RD2 2
+                    line_starve.down,C_PR 0 line_starve.down,C_PF 0
+                    line_starve.down,V_PR 3 line_starve.down,V_PF 3}
+array set track_at {line_half.down,CKP 4 line_half.down,INP 4 line_half.down,CKN 4 line_half.down,INN 4}
 array set equal_span {
     line_starve.down {C_PR V_PR C_PF V_PF}
-    line_half.down   {CKP INP CKN INN}
-    comp_n1.up       {CKP INP CKN INN}
-    comp_p1.up       {CKP INP CKN INN}
-    comp_n2.down     {CKP INP CKN INN}
-    comp_p2.up       {CKP INP CKN INN}
 }
 
 proc written_track {ch net} {
@@ -480,7 +517,7 @@ proc via3_pad {x y} {
 }
 
 proc wire_all {xs} {
-    global pins stub_w track_w trunk base_y
+    global pins stub_w track_w trunk base_y wire_len
     # Stubs from each terminal to its track
     foreach p $pins {
         lassign $p net ch x rel layer
@@ -494,6 +531,7 @@ proc wire_all {xs} {
                 } else {
                     paint_box m1 [expr {$x-$h}] [expr {$y-0.1}] [expr {$x+$h}] [expr {$ty+0.16}]
                 }
+                set wire_len($net,m1) [expr {[get_len $net m1] + abs($ty-$y)}]
                 via1_pad $x $ty
             }
             m4 - m4s {
@@ -513,6 +551,7 @@ proc wire_all {xs} {
         set x0 [tcl::mathfunc::min {*}$list]
         set x1 [tcl::mathfunc::max {*}$list]
         paint_box m2 [expr {$x0-0.2}] [expr {$ty-$track_w/2}] [expr {$x1+0.2}] [expr {$ty+$track_w/2}]
+        set wire_len($net,m2) [expr {[get_len $net m2] + $x1 - $x0 + 0.4}]
         if {[info exists trunk($net)]} {
             via2_pad $trunk($net) $ty
             dict lappend reach $net $ty
@@ -522,7 +561,13 @@ proc wire_all {xs} {
         set tx $trunk($net)
         paint_box m3 [expr {$tx-0.15}] [expr {[tcl::mathfunc::min {*}$ys]-0.16}] \
                      [expr {$tx+0.15}] [expr {[tcl::mathfunc::max {*}$ys]+0.16}]
+        set wire_len($net,m3) [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
     }
+}
+
+proc get_len {net layer} {
+    global wire_len
+    return [expr {[info exists wire_len($net,$layer)] ? $wire_len($net,$layer) : 0.0}]
 }
 
 # Port labels on the first pad of each port's track
@@ -550,18 +595,18 @@ proc label_ports {ports} {
 
 proc doubler_rows {} {
     row dbl_n {
-        {VSS {XNI nfet 0.84 0.15 CKA CLK VSS} {XNT nfet 0.84 0.15 CKT CKA VSS}
-             {XNG nfet 0.63 0.15 CKB VDD CKA} {XND1 nfet 0.42 0.15 D1 RD1 VSS}
-             {XND2 nfet 0.42 0.15 DLT RD2 VSS} {XNE nfet 0.42 0.15 DLB DLT VSS}
-             {XNA nfet 0.42 0.15 X DLB CKB} {XNB nfet 0.42 0.15 X DLT CKT}
-             {XNO nfet 0.63 0.15 CLKD X VSS}}
+        {VSS {XNI nfet 1.68 0.15 CKA CLK VSS} {XNT nfet 1.68 0.15 CKT CKA VSS}
+             {XNG nfet 1.26 0.15 CKB VDD CKA} {XND1 nfet 0.84 0.15 D1 RD1 VSS}
+             {XND2 nfet 0.84 0.15 DLT RD2 VSS} {XNE nfet 0.84 0.15 DLB DLT VSS}
+             {XNA nfet 0.84 0.15 X DLB CKB} {XNB nfet 0.84 0.15 X DLT CKT}
+             {XNO nfet 1.89 0.15 CLKD X VSS}}
     }
     row dbl_p {
-        {VDD {XPI pfet 1.68 0.15 CKA CLK VDD} {XPT pfet 1.26 0.15 CKT CKA VDD}
-             {XPG pfet 0.84 0.15 CKB VSS CKA} {XPD1 pfet 0.84 0.15 D1 RD1 VDD}
-             {XPD2 pfet 0.84 0.15 DLT RD2 VDD} {XPE pfet 0.84 0.15 DLB DLT VDD}
-             {XPA pfet 0.84 0.15 X DLT CKB} {XPB pfet 0.84 0.15 X DLB CKT}
-             {XPO pfet 1.26 0.15 CLKD X VDD}}
+        {VDD {XPI pfet 3.36 0.15 CKA CLK VDD} {XPT pfet 2.52 0.15 CKT CKA VDD}
+             {XPG pfet 1.68 0.15 CKB VSS CKA} {XPD1 pfet 1.68 0.15 D1 RD1 VDD}
+             {XPD2 pfet 1.68 0.15 DLT RD2 VDD} {XPE pfet 1.68 0.15 DLB DLT VDD}
+             {XPA pfet 1.68 0.15 X DLT CKB} {XPB pfet 1.68 0.15 X DLB CKT}
+             {XPO pfet 3.78 0.15 CLKD X VDD}}
     }
 }
 
@@ -628,11 +673,13 @@ proc line_rows {} {
     row line_half $groups
 
     # Starving devices, 16 um each as two 8 um halves, in common-centroid
-    # order for each decision: C V V C rising, V C C V falling
+    # order for each decision: C V V C rising, V C C V falling, each under
+    # its two half-lines
     set r {XPSR plvt 8 1 PR VBP VL}
     set f {XPSF plvt 8 1 PF VBP VL}
     row line_starve [list \
         [list C_VL [L C $r]] [list V_VL [L V $r] [L V $r]] [list C_VL [L C $r]] \
+        {SKIP 19} \
         [list V_VL [L V $f]] [list C_VL [L C $f] [L C $f]] [list V_VL [L V $f]]]
 
     # Supply switches, 60 um each as four 15 um fingers, interleaved
@@ -736,14 +783,21 @@ proc filter_rows {} {
 
 # Poly resistors of the doubler and the filter, and every capacitor
 proc passive_rows {} {
+    # The doubler's resistors just above the doubler, so that their lower
+    # ends, the delay nodes, reach the inverters that read them at once
+    row dbl_res {
+        {- {XRD1 r0p35 8 CKT RD1} {XRD2 r0p35 8 D1 RD2}}
+    }
     row res {
-        {- {XRD1 r0p35 40 CKT RD1} {XRD2 r0p35 40 D1 RD2}
-           {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 6.35 VDD VFILT}}
+        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 6.35 VDD VFILT}}
+    }
+    row caps_small {
+        {- {XCBP mim 27.6 27.6 2 1 VBP VFILT} {XCT mim 22 22 1 1 TIMER VDD}
+           {XCBN mim 15 15 1 1 VBN VSS}
+           {C_XCL mim 26 26 1 1 C_VL VSS} {V_XCL mim 26 26 1 1 V_VL VSS}}
     }
     row caps {
-        {- {XCF mim 28.8 28.8 6 4 VFILT VSS} {XCBP mim 27.6 27.6 2 1 VBP VFILT}
-           {XCT mim 22 22 1 1 TIMER VDD} {XCBN mim 15 15 1 1 VBN VSS}
-           {C_XCL mim 26 26 1 1 C_VL VSS} {V_XCL mim 26 26 1 1 V_VL VSS}}
+        {- {XCF mim 28.8 28.8 6 4 VFILT VSS}}
     }
 }
 
@@ -760,18 +814,26 @@ cellname rename (UNNAMED) $top
 load $top
 foreach b $blocks { ${b}_rows }
 # Bottom to top. The comparator stands just below the half-lines, whose
-# outputs it reads, and the doubler below it.
-set order {filt_n filt_bank filt_p dbl_n dbl_p comp_p2 comp_n2 comp_p1 comp_n1
-           line_half line_starve line_aux line_switch res caps}
+# outputs it reads, and the doubler with its resistors below it. The
+# filter's resistors stand by the filter, so that no bias net passes the
+# doubler's delay nodes.
+set order {filt_n filt_bank filt_p res dbl_n dbl_p dbl_res comp_p2 comp_n2 comp_p1 comp_n1
+           line_half line_starve line_aux line_switch caps_small caps}
 set rows [lmap name $order {
     set i [lsearch -exact -index 0 $rows $name]
     if {$i < 0} { continue }
     lindex $rows $i
 }]
 make_rows
+if {[info exists debug]} { foreach r $rows { puts "ROW [lindex $r 0] $width([lindex $r 0])" } }
 set spans [plan_wiring]
 place_rows
 wire_all $spans
+if {[info exists debug]} {
+    foreach net {CKP INP CKN INN CLKD C_INB V_INB C_NR V_NR XCOMP_STATE_N STATE_N SET_A_N X D1 CKT} {
+        puts "WIRE $net m1 [format %.1f [get_len $net m1]] m2 [format %.1f [get_len $net m2]] m3 [format %.1f [get_len $net m3]]"
+    }
+}
 label_ports $ports
 select top cell
 writeall force $top
