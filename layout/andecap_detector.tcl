@@ -191,9 +191,9 @@ proc make_rows {} {
             set body [lindex $group 0]
             set devs {}
             set kind ""
-            set own_taps [expr {"TAP" in $group}]
+            set own_taps [expr {[lsearch -glob $group TAP*] >= 0}]
             foreach spec [lrange $group 1 end] {
-                if {$spec eq "TAP"} { lappend devs TAP; continue }
+                if {[string match TAP* $spec]} { lappend devs $spec; continue }
                 set d [make_device $spec]
                 lappend devs $d
                 set kind [dict get $d type]
@@ -201,7 +201,15 @@ proc make_rows {} {
             if {$kind eq "nfet"} { set tap psd } else { set tap nsd }
             if {$own_taps} {
                 # Taps where the group says
-                set devs [lmap d $devs {expr {$d eq "TAP" ? [make_tap $body $tap] : $d}}]
+                # TAP:NAME names the tap, for the trunk table
+                set devs [lmap d $devs {
+                    if {[string match TAP* $d]} {
+                        set t [make_tap $body $tap]
+                        if {[string match TAP:* $d]} { dict set t name [string range $d 4 end] }
+                        set d $t
+                    }
+                    set d
+                }]
             } elseif {$kind in {pfet plvt nfet}} {
                 # A tap after every 10 um of devices and at the group's end,
                 # so that no diffusion lies 15 um from its tap (LU.3)
@@ -261,6 +269,10 @@ proc make_rows {} {
 # capacitors at their right, 1.34 um or more from any capacitor (capm.11)
 array set trunk_at {VFILT 166.4 VSS 167.2}
 
+# No trunk of another net crosses the half-lines, except each line's own
+# supply at the same place in each
+array set trunk_at {VDD 165.6 VBP -1.6 CLKD -0.8 C_VL C_TAPr+1.4 V_VL V_TAPr+1.4}
+
 # The half-lines' own nets and outputs rise at the same terminal of each
 # half-line, so that the lines are drawn alike
 foreach which {C V} {
@@ -311,11 +323,14 @@ proc plan_wiring {} {
         if {[info exists trunk_at($net)] && [string is double $trunk_at($net)]} {
             set tx $trunk_at($net)
         } elseif {[info exists trunk_at($net)]} {
-            # At the net's terminal on the device named
+            # At the net's terminal on the device named, or dx beyond it
+            # (NAME+dx)
+            lassign [split $trunk_at($net) +] device dx
+            if {$dx eq ""} { set dx 0.0 }
             set tx ""
             foreach p $pins {
-                if {[lindex $p 0] eq $net && [lindex $p 5] eq $trunk_at($net)} {
-                    set tx [lindex $p 2]
+                if {[lindex $p 0] eq $net && [lindex $p 5] eq $device} {
+                    set tx [expr {[lindex $p 2] + $dx}]
                     break
                 }
             }
@@ -393,7 +408,7 @@ array set track_at {
     line_half.up,CLKD 2   line_half.up,C_INB 3  line_half.up,V_INB 4
 }
 set isolated {CKP INP CKN INN C_PR V_PR C_PF V_PF RD1 RD2}
-foreach ch {comp_n1.up comp_p1.up comp_n2.down comp_p2.up} {
+foreach ch {comp_n1.up comp_n1.down comp_p1.up} {
     array set track_at [list $ch,CKP 1 $ch,CKN 3 $ch,INP 5 $ch,INN 7]
 }
 array set track_at {dbl_res.down,RD1 0 dbl_res.down,RD2 2
@@ -402,6 +417,9 @@ array set track_at {dbl_res.down,RD1 0 dbl_res.down,RD2 2
 array set track_at {line_half.down,CKP 4 line_half.down,INP 4 line_half.down,CKN 4 line_half.down,INN 4}
 array set equal_span {
     line_starve.down {C_PR V_PR C_PF V_PF}
+    comp_n1.up       {CKP INP CKN INN}
+    comp_n1.down     {CKP INP CKN INN}
+    comp_p1.up       {CKP INP CKN INN}
 }
 
 proc written_track {ch net} {
@@ -667,7 +685,7 @@ proc line_rows {} {
         set pg [list ${which}_VL]
         foreach spec [set ${half}n] { lappend ng [L $which $spec] }
         foreach spec [set ${half}p] { lappend pg [L $which $spec] }
-        lappend pg TAP
+        lappend pg TAP:${which}_TAP$half
         lappend groups $ng $pg
     }
     row line_half $groups
@@ -697,57 +715,61 @@ proc line_rows {} {
 # Comparator (cells/andecap_comparator.spice)
 # ----------------------------------------------------------------------------
 # The two decision halves, A on CKP and INP, B on CKN and INN, stand as
-# mirror images about the middle of the first two rows.
+# mirror images about the middle of the first two rows, the pump that
+# watches the clock between them.
 
 proc comparator_rows {} {
+    # Every device that meets a line output stands in the first two rows,
+    # so that the four outputs reach two rows only
     row comp_n1 {
-        {VSS {XAF nfet 3 0.15 FOOT_A OK VSS} {XAT nfet 1.5 0.15 TAIL_A CKP FOOT_A}
+        {VSS {XHCS nfet 0.42 0.15 CKP VSS DUMMY_A} {XHAS nfet 0.42 0.15 INP SW HYS_A}
+             {XAF nfet 3 0.15 FOOT_A OK VSS} {XAT nfet 1.5 0.15 TAIL_A CKP FOOT_A}
              {XAIS nfet 1.5 0.15 DRAIN_AS CKP TAIL_A} {XAIR nfet 1.5 0.15 DRAIN_AR INP TAIL_A}
              {XANS nfet 1.5 0.15 SET_A_N RESET_A_N DRAIN_AS} {XANR nfet 1.5 0.15 RESET_A_N SET_A_N DRAIN_AR}
              {XATD nfet 1.5 0.15 VSS INP VSS}
              {XBTD nfet 1.5 0.15 VSS INN VSS}
              {XBNR nfet 1.5 0.15 RESET_B_N SET_B_N DRAIN_BR} {XBNS nfet 1.5 0.15 SET_B_N RESET_B_N DRAIN_BS}
              {XBIR nfet 1.5 0.15 DRAIN_BR INN TAIL_B} {XBIS nfet 1.5 0.15 DRAIN_BS CKN TAIL_B}
-             {XBT nfet 1.5 0.15 TAIL_B CKN FOOT_B} {XBF nfet 3 0.15 FOOT_B OK VSS}}
+             {XBT nfet 1.5 0.15 TAIL_B CKN FOOT_B} {XBF nfet 3 0.15 FOOT_B OK VSS}
+             {XHBS nfet 0.42 0.15 INN SW HYS_B} {XHDS nfet 0.42 0.15 CKN VSS DUMMY_B}}
     }
     row comp_p1 {
-        {VDD {XAKS pfet 0.42 0.15 SET_A_N OK VDD} {XAQS pfet 1 0.15 SET_A_N CKP VDD}
+        {VDD {XHCC pfet 0.45 0.3 VDD DUMMY_A VDD} {XHAC pfet 0.45 0.3 VDD HYS_A VDD}
+             {XAKS pfet 0.42 0.15 SET_A_N OK VDD} {XAQS pfet 1 0.15 SET_A_N CKP VDD}
              {XAPS pfet 1 0.15 SET_A_N RESET_A_N VDD} {XAPR pfet 1 0.15 RESET_A_N SET_A_N VDD}
              {XAQR pfet 1 0.15 RESET_A_N CKP VDD} {XAKR pfet 0.42 0.15 RESET_A_N OK VDD}
              {XADS pfet 0.42 0.15 DRAIN_AS CKP VDD} {XADR pfet 0.42 0.15 DRAIN_AR CKP VDD}
              {XAQD pfet 2 0.15 VDD INP VDD} {XADD pfet 0.84 0.15 VDD INP VDD}
+             {XKD2 pfet 0.75 0.15 VDD INP VDD}
+             {XKP3 pfet 0.42 0.15 PUMP_N CKP VDD} {XKP4 pfet 0.42 0.15 KEEP CKN PUMP_N}
+             {XKP2 pfet 0.42 0.15 KEEP CKP PUMP_P} {XKP1 pfet 0.42 0.15 PUMP_P CKN VDD}
+             {XKD4 pfet 0.75 0.15 VDD INN VDD}
              {XBDD pfet 0.84 0.15 VDD INN VDD} {XBQD pfet 2 0.15 VDD INN VDD}
              {XBDR pfet 0.42 0.15 DRAIN_BR CKN VDD} {XBDS pfet 0.42 0.15 DRAIN_BS CKN VDD}
              {XBKR pfet 0.42 0.15 RESET_B_N OK VDD} {XBQR pfet 1 0.15 RESET_B_N CKN VDD}
              {XBPR pfet 1 0.15 RESET_B_N SET_B_N VDD} {XBPS pfet 1 0.15 SET_B_N RESET_B_N VDD}
-             {XBQS pfet 1 0.15 SET_B_N CKN VDD} {XBKS pfet 0.42 0.15 SET_B_N OK VDD}}
+             {XBQS pfet 1 0.15 SET_B_N CKN VDD} {XBKS pfet 0.42 0.15 SET_B_N OK VDD}
+             {XHBC pfet 0.45 0.3 VDD HYS_B VDD} {XHDC pfet 0.45 0.3 VDD DUMMY_B VDD}}
     }
     row comp_n2 {
-        {VSS {XHAS nfet 0.42 0.15 INP SW HYS_A} {XHCS nfet 0.42 0.15 CKP VSS DUMMY_A}
-             {XSAN nfet 0.8 0.15 SET_A SET_A_N VSS} {XWSA nfet 3 0.15 STATE_N SET_A VSS}
+        {VSS {XSAN nfet 0.8 0.15 SET_A SET_A_N VSS} {XWSA nfet 3 0.15 STATE_N SET_A VSS}
              {XKSN nfet 0.42 0.15 STATE STATE_N VSS} {XKFN nfet 0.42 1 STATE_N STATE VSS}
              {XCLN nfet 0.84 0.15 STATE OK_N VSS} {XKIN nfet 0.42 0.15 OK_N KEEP VSS}
              {XKON nfet 0.5 0.15 OK OK_N VSS} {XDN nfet 2.5 0.15 DUMP STATE_N VSS}
              {XWN nfet 3 0.15 SW STATE_N VSS} {XWCN nfet 0.42 0.15 SWB SW VSS}
              {XKC1 nfet 1 0.6 VSS PUMP_P VSS} {XKC2 nfet 1 0.6 VSS PUMP_N VSS}
              {XKC3 nfet 1 0.6 VSS KEEP VSS} {XKL nfet 0.42 10 KEEP VDD VSS}
-             {XWSB nfet 3 0.15 STATE_N SET_B VSS} {XSBN nfet 0.8 0.15 SET_B SET_B_N VSS}
-             {XHDS nfet 0.42 0.15 CKN VSS DUMMY_B} {XHBS nfet 0.42 0.15 INN SW HYS_B}}
+             {XWSB nfet 3 0.15 STATE_N SET_B VSS} {XSBN nfet 0.8 0.15 SET_B SET_B_N VSS}}
     }
     row comp_p2 {
-        {VDD {XHAC pfet 0.45 0.3 VDD HYS_A VDD} {XHCC pfet 0.45 0.3 VDD DUMMY_A VDD}
-             {XSAP pfet 1.6 0.15 SET_A SET_A_N VDD} {XSDA pfet 1.7 0.15 VDD SET_A_N VDD}
+        {VDD {XSAP pfet 1.6 0.15 SET_A SET_A_N VDD} {XSDA pfet 1.7 0.15 VDD SET_A_N VDD}
              {XWRA pfet 4 0.15 STATE_N RESET_A_N VDD}
-             {XKP1 pfet 0.42 0.15 PUMP_P CKN VDD} {XKP2 pfet 0.42 0.15 KEEP CKP PUMP_P}
              {XKSP pfet 0.42 0.15 STATE STATE_N VDD} {XKFP pfet 0.42 1 STATE_N STATE VDD}
              {XCLP pfet 0.84 0.15 STATE_N OK VDD} {XKIP pfet 0.42 0.15 OK_N KEEP VDD}
              {XKOP pfet 1 0.15 OK OK_N VDD} {XDP pfet 4 0.15 DUMP STATE_N VDD}
              {XWP pfet 5 0.15 SW STATE_N VDD} {XWCP pfet 0.84 0.15 SWB SW VDD}
-             {XKP3 pfet 0.42 0.15 PUMP_N CKP VDD} {XKP4 pfet 0.42 0.15 KEEP CKN PUMP_N}
-             {XKD2 pfet 0.75 0.15 VDD INP VDD} {XKD4 pfet 0.75 0.15 VDD INN VDD}
              {XWRB pfet 4 0.15 STATE_N RESET_B_N VDD}
-             {XSDB pfet 1.7 0.15 VDD SET_B_N VDD} {XSBP pfet 1.6 0.15 SET_B SET_B_N VDD}
-             {XHDC pfet 0.45 0.3 VDD DUMMY_B VDD} {XHBC pfet 0.45 0.3 VDD HYS_B VDD}}
+             {XSDB pfet 1.7 0.15 VDD SET_B_N VDD} {XSBP pfet 1.6 0.15 SET_B SET_B_N VDD}}
     }
 }
 
@@ -817,7 +839,7 @@ foreach b $blocks { ${b}_rows }
 # outputs it reads, and the doubler with its resistors below it. The
 # filter's resistors stand by the filter, so that no bias net passes the
 # doubler's delay nodes.
-set order {filt_n filt_bank filt_p res dbl_n dbl_p dbl_res comp_p2 comp_n2 comp_p1 comp_n1
+set order {filt_n filt_bank filt_p res dbl_n dbl_p dbl_res comp_n2 comp_p2 comp_p1 comp_n1
            line_half line_starve line_aux line_switch caps_small caps}
 set rows [lmap name $order {
     set i [lsearch -exact -index 0 $rows $name]
