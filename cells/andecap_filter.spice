@@ -9,23 +9,26 @@
 * ----------------------------------------------------------------------------
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
-* 27 C to 105 C against 9 % for a triode PMOS. 2.85 um is the nearest
-* width the kit's generator draws; 6.35 um long gives the 866 ohm of the
-* law at tt, 27 C.
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=6.35
+* 27 C to 105 C against 9 % for a triode PMOS.
+* The law is solved for the extracted detector, whose constant line draws
+* about four times the planned current from VFILT through its wiring
+* (design notes, section 8): every conductance of the bank is 1.83 times
+* the schematic's first solution. 2.85 um is the nearest width the kit's
+* generator draws; 2.9 um long gives 474 ohm at tt, 27 C.
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=2.9
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is about a
 * tenth of the base, which keeps the top step near 7.5 mV while the span
 * reaches from 18 to 80 mV.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=2.3   l=1 ad=0.67 as=0.67 pd=5.18 ps=5.18
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=4.6   l=1 ad=1.33 as=1.33 pd=9.78 ps=9.78
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=9.2   l=1 ad=2.67 as=2.67 pd=18.98 ps=18.98
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=18.4  l=1 ad=5.34 as=5.34 pd=37.38 ps=37.38
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=36.8  l=1 ad=10.67 as=10.67 pd=74.18 ps=74.18
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4   l=1 ad=2.44 as=2.44 pd=17.4 ps=17.4
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8   l=1 ad=4.87 as=4.87 pd=34.2 ps=34.2
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=33.6  l=1 ad=9.74 as=9.74 pd=67.8 ps=67.8
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=67.2  l=1 ad=19.5 as=19.5 pd=135 ps=135
 
 * Hysteresis segment, on while SW is asserted
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=2.3   l=1 ad=0.67 as=0.67 pd=5.18 ps=5.18
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * ----------------------------------------------------------------------------
 * Start-up assist

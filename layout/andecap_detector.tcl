@@ -266,12 +266,12 @@ proc make_rows {} {
 # first, and share a track where their spans leave 0.8 um between them.
 
 # The trunks that reach the filter capacitor's channel pass the smaller
-# capacitors at their right, 1.34 um or more from any capacitor (capm.11)
-array set trunk_at {VFILT 166.4 VSS 167.2}
-
+# capacitors at their left, 1.34 um or more from any capacitor (capm.11).
 # No trunk of another net crosses the half-lines, except each line's own
-# supply at the same place in each
-array set trunk_at {VDD 165.6 VBP -1.6 CLKD -0.8 C_VL C_TAPr+1.4 V_VL V_TAPr+1.4}
+# supply at the same place in each, so the supplies, the bias and the
+# doubled clock rise at the left of every row.
+array set trunk_at {CLKD -0.8 VBP -1.6 VDD -2.4 VSS -3.2 VFILT -4.0
+                    C_VL C_TAPr+1.4 V_VL V_TAPr+1.4}
 
 # The half-lines' own nets and outputs rise at the same terminal of each
 # half-line, so that the lines are drawn alike
@@ -614,16 +614,16 @@ proc label_ports {ports} {
 proc doubler_rows {} {
     row dbl_n {
         {VSS {XNI nfet 1.68 0.15 CKA CLK VSS} {XNT nfet 1.68 0.15 CKT CKA VSS}
-             {XNG nfet 1.26 0.15 CKB VDD CKA} {XND1 nfet 0.84 0.15 D1 RD1 VSS}
-             {XND2 nfet 0.84 0.15 DLT RD2 VSS} {XNE nfet 0.84 0.15 DLB DLT VSS}
-             {XNA nfet 0.84 0.15 X DLB CKB} {XNB nfet 0.84 0.15 X DLT CKT}
+             {XNG nfet 1.26 0.15 CKB VDD CKA} {XND1 nfet 1.26 0.15 D1 RD1 VSS}
+             {XND2 nfet 1.68 0.15 DLT RD2 VSS} {XNE nfet 1.68 0.15 DLB DLT VSS}
+             {XNA nfet 1.26 0.15 X DLB CKB} {XNB nfet 1.26 0.15 X DLT CKT}
              {XNO nfet 1.89 0.15 CLKD X VSS}}
     }
     row dbl_p {
         {VDD {XPI pfet 3.36 0.15 CKA CLK VDD} {XPT pfet 2.52 0.15 CKT CKA VDD}
-             {XPG pfet 1.68 0.15 CKB VSS CKA} {XPD1 pfet 1.68 0.15 D1 RD1 VDD}
-             {XPD2 pfet 1.68 0.15 DLT RD2 VDD} {XPE pfet 1.68 0.15 DLB DLT VDD}
-             {XPA pfet 1.68 0.15 X DLT CKB} {XPB pfet 1.68 0.15 X DLB CKT}
+             {XPG pfet 1.68 0.15 CKB VSS CKA} {XPD1 pfet 2.52 0.15 D1 RD1 VDD}
+             {XPD2 pfet 3.36 0.15 DLT RD2 VDD} {XPE pfet 3.36 0.15 DLB DLT VDD}
+             {XPA pfet 2.52 0.15 X DLT CKB} {XPB pfet 2.52 0.15 X DLB CKT}
              {XPO pfet 3.78 0.15 CLKD X VDD}}
     }
 }
@@ -784,9 +784,9 @@ proc filter_rows {} {
              {XNS1 nfet 1 1 VBP VBN VSS} {XNS3 nfet 1 1 VFILT VBN VSS}
              {XNA1 nfet 1 1 IBA VBN VSS} {XNA2 nfet 1 1 IBA VBN VSS}}
     }
-    # Bank: 2.3 um units at one length, binary weighted, in one row with a
+    # Bank: 4.2 um units at one length, binary weighted, in one row with a
     # dummy unit (all terminals on VDD) at each end
-    set unit {pfet 2.3 1}
+    set unit {pfet 4.2 1}
     set bank [list VDD [list XDUM1 {*}$unit VDD VDD VDD]]
     foreach {bit units} {0 1 1 2 2 4 3 8 4 16} {
         for {set k 1} {$k <= $units} {incr k} {
@@ -808,10 +808,10 @@ proc passive_rows {} {
     # The doubler's resistors just above the doubler, so that their lower
     # ends, the delay nodes, reach the inverters that read them at once
     row dbl_res {
-        {- {XRD1 r0p35 8 CKT RD1} {XRD2 r0p35 8 D1 RD2}}
+        {- {XRD1 r0p35 6 CKT RD1} {XRD2 r0p35 6 D1 RD2}}
     }
     row res {
-        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 6.35 VDD VFILT}}
+        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 2.9 VDD VFILT}}
     }
     row caps_small {
         {- {XCBP mim 27.6 27.6 2 1 VBP VFILT} {XCT mim 22 22 1 1 TIMER VDD}

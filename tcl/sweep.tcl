@@ -3,12 +3,14 @@
 # ----------------------------------------------------------------------------
 
 namespace eval sweep {
-    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset
-    variable law_top_mv    81.4
+    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset,
+    # fitted to the trim probes of the extracted detector at tt (design
+    # notes, section 8). It only places the first step of each sweep.
+    variable law_top_mv    185.6
     variable law_ratio     0.101
-    variable law_offset_mv -1.5
+    variable law_offset_mv -33.7
     variable filter_c     40e-12
-    variable line_current 97e-6
+    variable line_current 404e-6
 
     variable step_hold    4e-9
     variable step_edge    0.1e-9
