@@ -614,16 +614,16 @@ proc label_ports {ports} {
 proc doubler_rows {} {
     row dbl_n {
         {VSS {XNI nfet 1.68 0.15 CKA CLK VSS} {XNT nfet 1.68 0.15 CKT CKA VSS}
-             {XNG nfet 1.26 0.15 CKB VDD CKA} {XND1 nfet 1.26 0.15 D1 RD1 VSS}
-             {XND2 nfet 1.68 0.15 DLT RD2 VSS} {XNE nfet 1.68 0.15 DLB DLT VSS}
-             {XNA nfet 1.26 0.15 X DLB CKB} {XNB nfet 1.26 0.15 X DLT CKT}
+             {XNG nfet 1.26 0.15 CKB VDD CKA} {XND1 nfet 0.84 0.15 D1 RD1 VSS}
+             {XND2 nfet 0.84 0.15 DLT RD2 VSS} {XNE nfet 0.84 0.15 DLB DLT VSS}
+             {XNA nfet 0.84 0.15 X DLB CKB} {XNB nfet 0.84 0.15 X DLT CKT}
              {XNO nfet 1.89 0.15 CLKD X VSS}}
     }
     row dbl_p {
         {VDD {XPI pfet 3.36 0.15 CKA CLK VDD} {XPT pfet 2.52 0.15 CKT CKA VDD}
-             {XPG pfet 1.68 0.15 CKB VSS CKA} {XPD1 pfet 2.52 0.15 D1 RD1 VDD}
-             {XPD2 pfet 3.36 0.15 DLT RD2 VDD} {XPE pfet 3.36 0.15 DLB DLT VDD}
-             {XPA pfet 2.52 0.15 X DLT CKB} {XPB pfet 2.52 0.15 X DLB CKT}
+             {XPG pfet 1.68 0.15 CKB VSS CKA} {XPD1 pfet 1.68 0.15 D1 RD1 VDD}
+             {XPD2 pfet 1.68 0.15 DLT RD2 VDD} {XPE pfet 1.68 0.15 DLB DLT VDD}
+             {XPA pfet 1.68 0.15 X DLT CKB} {XPB pfet 1.68 0.15 X DLB CKT}
              {XPO pfet 3.78 0.15 CLKD X VDD}}
     }
 }
@@ -808,7 +808,7 @@ proc passive_rows {} {
     # The doubler's resistors just above the doubler, so that their lower
     # ends, the delay nodes, reach the inverters that read them at once
     row dbl_res {
-        {- {XRD1 r0p35 6 CKT RD1} {XRD2 r0p35 6 D1 RD2}}
+        {- {XRD1 r0p35 8 CKT RD1} {XRD2 r0p35 8 D1 RD2}}
     }
     row res {
         {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 2.9 VDD VFILT}}
