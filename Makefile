@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff layout ringing sim crossings pending clean
+.PHONY: check test signoff layout plots ringing sim crossings pending clean
 
 check: test signoff
 
@@ -25,12 +25,24 @@ build/gds/andecap_detector.gds: layout/andecap_detector.tcl
 	test -s build/layout/andecap_detector.gds || { tail -20 build/layout/magic.log; exit 1; }
 	cp build/layout/andecap_detector.gds $@
 
-# Every configuration, whole. The last line of each run is its verdict.
+# The datasheet's layout plot, drawn from the GDS (KLayout's Python module)
+PYTHON_EXE ?= python3
+
+plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/andecap_detector.gds doc/layout.png
+
+# Every configuration, whole and side by side (each writes only its own
+# build/signoff/NAME); each log is printed when all have ended. The last
+# line of each run is its verdict.
 signoff: layout
-	@status=0; \
+	@mkdir -p build; pids=""; \
 	for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/$$name.signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

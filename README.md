@@ -10,9 +10,13 @@ supplied from the filtered rail and one from the raw rail, on every edge
 of a doubled clock, and V_SW is trimmed on each die to 40 mV through a
 5-bit code.
 
-Every block is a transistor-level schematic, and the detector is not drawn
-yet. The design notes (doc/notes.md) hold the block results against their
-budgets and every design failure met.
+Every block is a transistor-level schematic. The detector is drawn in
+Magic from the kit's device generators (layout/andecap_detector.tcl, plot
+in doc/layout.png) and passes DRC and LVS, and every macro bench simulates
+its extraction; the array is still a schematic. On the extracted detector
+the macro does not yet meet its main rows (section 3). The design notes
+(doc/notes.md) hold the block results against their budgets and every
+design failure met.
 
 ## 1 Block diagram
 
@@ -69,13 +73,16 @@ The macro pins are listed below.
 ## 2 Setting up and running
 
 The project needs `signoff` (the sign-off command, installed and tested on
-the machine), ngspice 45, tclsh 8.6 with tcltest, GNU make and the SKY130
-kit under `$PDK_ROOT`. Two commands do all the set-up on a fresh machine.
+the machine), ngspice 45, Magic 8.3, tclsh 8.6 with tcltest, GNU make and
+the SKY130 kit under `$PDK_ROOT`; `make plots` needs KLayout's Python
+module (`$PYTHON_EXE`). Two commands do all the set-up on a fresh machine.
 
 | Command | What it runs |
 |---|---|
+| `make layout` | the detector's GDS, build/gds/andecap_detector.gds, from the Magic script |
+| `make plots` | doc/layout.png from that GDS |
 | `make ringing` | the ringing bench at the typical corner |
-| `make check` | the Tcl tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | the Tcl tests, then `signoff run` on every configuration in signoff/, side by side |
 | `make crossings` | every block bench at the corner crossings, outside CI |
 
 `make sim BENCH=line CORNER=slow` runs one bench at one corner. Only a last
@@ -86,41 +93,48 @@ calls `make check`.
 
 ## 3 Results
 
-All figures below come from the schematic with estimated wire loads. None
-comes from an extracted layout or from the model, which do not exist yet.
-Each names its run.
+Two configurations sign the IP off. signoff/andecap.toml holds the
+specification's rows on the macro, with the detector extracted and the
+array on its schematic; signoff/andecap_detector.toml checks the drawn
+detector (DRC in KLayout and Magic, LVS, extraction) and trims it alone.
+The table gives, for each row, the figure on the extracted detector from
+`signoff run` on a clean clone of ecb5d44 (the circuits and layout of this
+revision; later commits change documents, the pending list and the
+Makefile), beside the
+figure of the schematic of the latency revision (with estimated wire
+loads, `bash .ci/run` at 95f9c5c). The limits are the specification's.
 
-The figures below are from `signoff run signoff/andecap.toml` on the
-schematic, with rows that are not met marked. The limits are the
-specification's. Three rows ask for the extracted detector, so they stay
-open in `signoff/pending` although the schematic meets them.
+| Row | Limit | Extracted detector | Schematic (latency revision) | Met |
+|---|---|---|---|---|
+| suppression_typical (tt) | at least 3 dB | 1.29 dB | 4.62 dB | no |
+| suppression (tt, slow, fast) | at least 3 dB | 1.29 dB, no value, 1.34 dB | 4.62, 3.74, 4.11 dB | no |
+| loop_settles | 0 toggles | 0 at tt and fast, no value at slow | 0 | no |
+| trim_landing (18 samples) | 35 to 45 mV | tt 39.0 to 61.0 mV, fast 40.0 to 92.5 mV, slow no threshold | 38.0 to 43.0 mV | no |
+| held_over_temperature | 28 to 52 mV | 48.5 mV at -40 C, 41.0 mV at 105 C | 35.5 and 44.5 mV | yes |
+| code_monotonic | step at least 0 mV | -0.35 mV (code 0 to 1) | 0.50 mV | no |
+| code_span_low | at most 20 mV | 21.15 mV | 18.2 mV | no |
+| code_span_high | at least 75 mV | 141.55 mV | 81.15 mV | yes |
+| code_step | at most 8 mV | 17 mV | 7.45 mV | no |
+| offset_sigma (20 samples) | at most 4 mV | 17.1 mV over 14 samples, 6 gave no value | 16.2 mV | no |
+| untrimmed_mid (stretch) | 25 to 55 mV | 37.0 mV at tt, 96.5 mV at fast, no value at slow | 31, 33, 34 mV | no (stretch) |
+| ripple_immunity | 0 toggles at 15 mV | 0 at tt, no value at slow | 0 | no |
+| quiescent (tt) | at most 400 uA | 815 uA | 391 uA | no |
+| startup | at most 100 ns | 53.5, 500, 80.6 ns at tt, slow, fast | 54, 70, 79 ns | no |
+| model_agreement | at most 1 dB | no model yet | no model yet | no |
+| trim_landing, detector alone | 35 to 45 mV | 40.5 mV at tt, 93.0 mV at fast, slow no threshold | (new row) | no |
 
-| Row | Limit | Result (schematic) | Met |
-|---|---|---|---|
-| suppression_typical (tt) | at least 3 dB | 4.62 dB, worst of eight phases | yes |
-| suppression (tt, slow, fast) | at least 3 dB, extracted | 4.62, 3.74, 4.11 dB | schematic only |
-| suppression_stretch | at least 6 dB | 3.74 to 4.62 dB | no (stretch) |
-| loop_settles | 0 toggles | 0 at every corner | yes |
-| trim_landing (18 samples) | 35 to 45 mV, extracted | 38.0 to 43.0 mV | schematic only |
-| held_over_temperature | 28 to 52 mV, extracted | 35.5 mV at -40 C, 44.5 mV at 105 C | schematic only |
-| code_monotonic | step at least 0 mV | 0.50 mV | yes |
-| code_span_low | at most 20 mV | 18.2 mV | yes |
-| code_span_high | at least 75 mV | 81.15 mV | yes |
-| code_step | at most 8 mV | 7.45 mV | yes |
-| offset_sigma (20 samples) | at most 4 mV | 16.2 mV over 19 samples, one gave no value | no |
-| untrimmed_mid (stretch) | 25 to 55 mV | 31, 33, 34 mV at tt, slow, fast without mismatch | yes (stretch) |
-| ripple_immunity | 0 toggles at 15 mV | 0 at every corner | yes |
-| quiescent (tt) | at most 400 uA | 391 uA | yes |
-| startup | at most 100 ns | 54, 70, 79 ns | yes |
-| model_agreement | at most 1 dB | no model yet | no |
-
-Every row that is not met stands in `signoff/pending` with its reason,
-together with the parts not built yet and the block budgets of the plan
-that the schematic misses. The block bench results, the crossings and the
-ringing analysis are in the design notes. The whole `signoff run` took
-39.5 minutes on 8 cores and 158 CPU minutes in CI (`bash .ci/run` on a
-clean clone), which is over the 30 minutes that CI aims at (design notes,
-section 7).
+The detector alone passes DRC with no error and matches in LVS
+(andecap_detector.toml). Its cell is 194.2 by 395.3 um and its extraction
+holds 3.42 pF of wiring, 0.63 pF of it on nets that switch with the clock,
+where the schematic of the latency revision estimated about 0.1 pF. That
+wiring draws four times the planned current from VFILT, pushes the idle
+current past the row and leaves the extracted ramps little of their clock
+window, so the corners fail (design notes, section 8). Every row that is
+not met stands in `signoff/pending` with its figures, with the parts not
+built yet and the block budgets that stay open.
+The macro's run took 3153 s for its rows (about 55 minutes with the
+fault), and the detector's 28 minutes and 32 CPU minutes, run side by side
+(design notes, section 8.6).
 
 ## 4 Trim
 
@@ -137,5 +151,6 @@ probe (tcl/sweep.tcl), so it is tested without ngspice.
 ## 5 Documents
 
 The design notes (doc/notes.md) hold the block bench results, the ringing
-attempts and each design failure with its cause and fix. The design review
+attempts, the drawn detector with its layout attempts, and each design
+failure with its cause and fix. The design review
 table is in doc/design_review.rst.

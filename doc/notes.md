@@ -2,7 +2,10 @@
 
 These notes keep the block bench results of the latency revision, the
 ringing runs, the threshold reads and each design failure met, with its
-cause and fix. Every figure comes from the schematic and names its run.
+cause and fix. Every figure of sections 1 to 7 comes from the schematic of
+the latency revision, with its estimated wire loads, and names its run;
+section 8 holds the drawn detector, with figures from its extraction and
+from the schematic as it now stands, each marked so.
 `signoff sim signoff/andecap.toml BENCH --corner C` is written as BENCH/C,
 and the crossings of `make crossings` as BENCH/CROSSING. Unless noted, the
 runs are of the circuit of record at the commit that adds these notes.
@@ -401,3 +404,128 @@ time step (section 6, item 23) and the hold of five filter time constants
 at every code add up over 64 sweeps. The block benches take 3 to 60 s of
 CPU each (doubler 3 to 5 s, comparator 12 to 17 s, line 39 to 42 s,
 detector 48 to 59 s, array 28 to 36 s).
+
+## 8 Drawn detector
+
+### 8.1 Layout
+
+`layout/andecap_detector.tcl` draws the whole detector (filter, bias,
+start-up, doubler, both delay lines, comparator and every capacitor) as
+one flat cell from the kit's generators in Magic, and `make layout` writes
+build/gds/andecap_detector.gds. Every transistor is one finger, so a wide
+device is several instances; the resistors are the generator's
+res_high_po_0p35 and _2p85 and the capacitors its cap_mim_m3_1 units. The
+schematics follow what the generators draw: the poly resistors are the
+kit's _0p35 and _2p85 subcircuits, the 40 pF filter capacitor is 24 units
+of 28.8 um and the VBP capacitor two of 27.6 um (units above 30 um are not
+drawn by the generator).
+
+Devices stand in rows. Below each row a channel of metal2 tracks takes the
+sources, drains and taps, above it a channel takes the gates, with one
+track a net and straight metal1 stubs; a net in several channels has a
+metal3 trunk. The script writes the row order, the groups and wells, the
+taps, the tracks of the matched nets and the trunks that must not stand
+elsewhere; the rest of the tracks share by span from the devices
+outwards. No path is searched. The matching that the detector rests on:
+
+- The two lines stand in the same rows. Each half-line (rising or falling
+  edge) holds its ramp, sense and output stages in one row, NMOS beside
+  PMOS, in the order C V C V, so that each line is the other moved by one
+  half, and each role (ramp node, starved node, sense output) keeps the
+  same track in every half. No trunk of another net crosses the
+  half-lines; the supplies, the bias and the doubled clock rise at the
+  left of every row.
+- The starving devices are split in halves and stand C V V C for the
+  rising pair and V C C V for the falling pair, each under its two
+  half-lines, and each pair's starved nodes are drawn at equal length.
+- The comparator's two halves are mirror images in its first two rows, the
+  clock-loss pump between them, and every device that meets a line output
+  stands in those two rows. The four line outputs are drawn at equal
+  length in each channel, with no neighbour on the next track, and the
+  two of each race four tracks apart.
+- The bank is one row of 4.2 um units, binary weighted, with a dummy unit
+  (all terminals on VDD) at each end.
+
+The cell measures 194.2 by 395.3 um (0.077 mm2), of which the MIM
+capacitors take the upper 55 %. Signoff's pex item (signoff run on
+signoff/andecap_detector.toml) extracts 3.42 pF of wiring, of which 2.16 pF
+sits on VFILT (mostly the plates of its own capacitor) and 0.63 pF on the
+nets that switch with the clock. DRC (KLayout and Magic) shows no error and
+LVS matches, in that run and in every build below. The layout plot,
+doc/layout.png, is drawn by layout/plot_layout.py from the GDS.
+
+Wiring capacitance of the matched nets, read from the extracted netlist of
+the final layout (total to every other net, in fF):
+
+| Net | constant line (C) | variable line (V) |
+|---|---|---|
+| rising ramp node NR | 3.93 | 3.92 |
+| falling ramp node NF | 3.91 | 3.91 |
+| rising starved node PR | 10.10 | 10.82 |
+| falling starved node PF | 9.22 | 9.47 |
+| rising sense output SR | 6.28 | 6.21 |
+| falling sense output SF | 6.17 | 5.81 |
+| rising output (CKP, INP) | 21.27 | 21.33 |
+| falling output (CKN, INN) | 22.92 | 22.75 |
+
+The schematic estimated 1.5 fF on each ramp node and 3 fF on each output.
+
+### 8.2 Layout attempts
+
+Each attempt below was built, checked by DRC and LVS and extracted; the
+capacitances are from signoff extract.
+
+1. One stack of rows with a channel per row and every track the full span
+   of its pins: the ramp nodes carried 14.6 and 17.5 fF (C and V), the
+   outputs 37 to 48 fF, and the detector bench lost SW at 50 and 100 mV
+   below VFILT because CKN carried 9 fF more than INN.
+2. Each half-line in one row, NMOS beside PMOS, and tracks shared by span:
+   ramp nodes 4.3 to 4.6 fF, outputs 31 to 33 fF.
+3. Half-lines as translated copies with written tracks, outputs isolated
+   and drawn at equal length, the comparator's input devices in two rows
+   and no foreign trunk across the half-lines: the figures of the table
+   above. The nets that switch with the clock still carry 0.63 pF in all.
+
+### 8.3 Design failures on the extracted detector
+
+27. The doubler's two 40 um resistors gave a quarter-period delay of 0.3 ns
+    on the schematic, but with the extracted wiring of their delay nodes
+    and of the inverters that read them the delay reached 0.92 ns, close
+    to the 1 ns half-period, and CLKD stopped doubling (the idle bench saw
+    CLKD at 500 MHz and 231 uA). The inverters and the CLKD driver are now
+    two to three times wider, and the resistors 8 um long: CLKD is high for
+    0.44 ns of each nanosecond at tt. Shorter resistors (3 and 6 um) gave
+    0.26 to 0.40 ns, which the rising half-lines could not use, and
+    trimmed worse at tt.
+28. The constant line draws its switching charge from VFILT through the
+    filter resistance, and its extracted wiring is five to ten times the
+    estimate: the trim probes of the extracted detector read 48.5 mV at
+    code 0 and 101.5 mV at code 16 at tt, against 18 and 31 mV planned.
+    The bank and the base were re-solved for the extracted current: every
+    conductance is 1.83 times the first solution (units of 4.2 um, base
+    474 ohm), and trim now lands at tt (40.5 mV at code 18). The filter
+    pole moves up by the same factor, near 15 MHz, since the capacitor was
+    not enlarged.
+29. At the slow and fast corners the re-solved law does not serve. At fast
+    the probes read 93.0 to 100.5 mV from code 0 to code 16, so the
+    variable line reads about 60 mV later than the droop; at slow no
+    decision sets SW up to 100 mV of FORCE below VDD (trim on
+    signoff/andecap_detector.toml, signoff run). The ramps of the
+    extracted lines take most of their CLKD window (the starved current
+    charges about 4 fF more on each ramp node and 7 fF more on each
+    starved node than the schematic), so a ramp at the edge of its window
+    decides by whether it finishes, not by its supply. Not fixed: the
+    ramps need more current or less wiring (section 8.5).
+30. With 0.63 pF of switched wiring at up to 1 GHz the idle current is
+    near 0.8 mA at tt (idle bench on the extracted detector, 702 to 797
+    uA over the layouts above), against the row's 400 uA. Even 2 fF on
+    each of the 30 nets that switch with the clock would cost about 100 uA
+    at 1.8 V and 1 GHz, which with the schematic's 330 uA is over the row,
+    so quiescent cannot be met by layout alone.
+31. The estimated wire loads had to leave the detector's blocks, because
+    LVS refuses ideal elements (signoff run: "the schematic holds ideal
+    elements, which can't be drawn"). The blocks' own benches (doubler,
+    line, comparator) therefore run on schematics without wiring, and
+    their figures say so; every macro bench and the detector bench run on
+    the extraction.
+
