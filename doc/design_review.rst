@@ -434,6 +434,9 @@ the latency revision.
    * - DR20
      - Design notes, section 7: 158 CPU minutes and 39.5 minutes on 8
        cores for the whole run, the codes bench alone about 31 minutes.
+       With the detector extracted (design notes, section 8.6): 257 CPU
+       minutes and 56.2 minutes for the macro's configuration, 31.7 CPU
+       minutes and 27.8 minutes for the detector's, side by side.
      - Measured. Over CI's 30-minute aim.
    * - DR7
      - ``force_check`` at tt: FORCE read 39.5 mV, a droop in operation of

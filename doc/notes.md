@@ -517,8 +517,9 @@ capacitances are from signoff extract.
     decides by whether it finishes, not by its supply. Not fixed: the
     ramps need more current or less wiring (section 8.5).
 30. With 0.63 pF of switched wiring at up to 1 GHz the idle current is
-    near 0.8 mA at tt (idle bench on the extracted detector, 702 to 797
-    uA over the layouts above), against the row's 400 uA. Even 2 fF on
+    815 uA at tt (signoff run, idle, on the extracted detector; 702 to 797
+    uA in `signoff sim` runs of the earlier layouts), against the row's
+    400 uA. Even 2 fF on
     each of the 30 nets that switch with the clock would cost about 100 uA
     at 1.8 V and 1 GHz, which with the schematic's 330 uA is over the row,
     so quiescent cannot be met by layout alone.
@@ -529,3 +530,68 @@ capacitances are from signoff extract.
     their figures say so; every macro bench and the detector bench run on
     the extraction.
 
+### 8.4 Schematic and extracted, side by side
+
+Extracted: `signoff run` of both configurations on a clean clone of
+ecb5d44, run side by side. Schematic: the latency revision's schematic with
+its estimated wire loads, `bash .ci/run` at 95f9c5c (sections 3 to 5). A
+`signoff run` of the present schematics without wire loads, before the law
+was re-solved and the doubler resized, gave 4.99 dB at tt and 2.80 dB at
+fast, 64.35 mV at code 31 and 330 uA (signoff run at fc1d48e's cells); it
+is neither the circuit of record nor its extraction, and is kept only as a
+guide to what the wire loads were worth.
+
+| Row | Extracted | Schematic |
+|---|---|---|
+| suppression (tt, slow, fast) | 1.29 dB, no value, 1.34 dB | 4.62, 3.74, 4.11 dB |
+| loop_settles | 0, no value, 0 | 0 at every corner |
+| trim_landing, macro (18 samples) | tt 39.0 to 61.0 mV, fast 40.0 to 92.5 mV, slow no threshold | 38.0 to 43.0 mV |
+| trim_landing, detector alone | 40.5 mV tt, 93.0 mV fast, slow no threshold | (new row) |
+| held_over_temperature | 48.5 mV at -40 C, 41.0 mV at 105 C | 35.5 and 44.5 mV |
+| code_monotonic | -0.35 mV | 0.50 mV |
+| code_span_low | 21.15 mV | 18.2 mV |
+| code_span_high | 141.55 mV | 81.15 mV |
+| code_step | 17 mV | 7.45 mV |
+| offset_sigma | 17.1 mV over 14 samples, 6 gave no value | 16.2 mV over 19 |
+| untrimmed_mid (stretch) | 37.0 mV tt, 96.5 mV fast, no value slow | 31, 33, 34 mV |
+| ripple_immunity | 0 at tt, no value at slow | 0 at every corner |
+| quiescent | 815 uA | 391 uA |
+| startup | 53.5, 500, 80.6 ns | 54, 70, 79 ns |
+
+The ringing at tt reads a 1.29 dB damping (signoff run, ringing/tt: worst
+of eight phases). In the codes run V_SW runs 1.13 times the filter drop at
+code 0 and 1.82 times at code 31 (VDD - VFILT 18.7 to 77.8 mV), where the
+schematic held it within 1.5 mV of the drop: the extracted lines no longer
+read the droop one to one.
+
+### 8.5 What the extracted detector needs
+
+The extracted detector misses every main row at a corner, and the cause is
+one: the wiring of the nets that switch with the clock is 0.63 pF where the
+plan's estimate was near 0.1 pF. Three layout attempts (section 8.2)
+brought the ramp nodes from 15 to 4 fF and matched the two lines within
+0.7 fF on every node, but cannot bring the total near the estimate with
+one-finger devices in rows and channels. Three things follow, each
+measured above: the constant line draws its switching charge from VFILT
+(items 28, 30), the ramps of the extracted lines use most of their CLKD
+window, so that at slow and fast a decision turns on whether a ramp
+finishes (item 29), and the idle current doubles (item 30). The next
+revision must either draw the lines and the comparator as compact cells
+(shared diffusion, multi-finger devices, wiring in a few um) or re-solve
+the lines for a ramp of about 10 fF (more starved current, a wider CLKD
+window), and re-solve the law at every corner rather than at tt. The rows
+stay pending with these figures; suppression, trim_landing and
+held_over_temperature were to be met on the extracted detector, and only
+held_over_temperature is.
+
+### 8.6 Simulation cost
+
+`signoff run signoff/andecap.toml` on the extracted detector took 56.2
+minutes and 257 CPU minutes (its rows 3153 s, the planted fault 220 s),
+and `signoff run signoff/andecap_detector.toml` 27.8 minutes and 31.7 CPU
+minutes, both on a clean clone of ecb5d44 and side by side on the 8 cores
+(DR20). Before extraction the macro's run took 39.5 minutes and 158 CPU
+minutes (section 7). The codes bench still sets the wall time; the
+extracted netlist adds 702 capacitors and slows every deck. CI runs both
+configurations side by side and is over its 30-minute aim by the codes
+bench alone.
