@@ -132,9 +132,11 @@ current past the row and leaves the extracted ramps little of their clock
 window, so the corners fail (design notes, section 8). Every row that is
 not met stands in `signoff/pending` with its figures, with the parts not
 built yet and the block budgets that stay open.
-The macro's run took 3153 s for its rows (about 55 minutes with the
-fault), and the detector's 28 minutes and 32 CPU minutes, run side by side
-(design notes, section 8.6).
+`bash .ci/run` on a clean clone of be1b935 with ../shared beside it passed
+(79 Tcl tests, SIGNOFF OPEN for both configurations, exit 0) in 55.9
+minutes and 307 CPU minutes on 8 cores, with the same figures; that is
+over CI's 30-minute aim, because of the codes bench (design notes,
+section 8.6).
 
 ## 4 Trim
 

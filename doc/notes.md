@@ -594,4 +594,6 @@ minutes, both on a clean clone of ecb5d44 and side by side on the 8 cores
 minutes (section 7). The codes bench still sets the wall time; the
 extracted netlist adds 702 capacitors and slows every deck. CI runs both
 configurations side by side and is over its 30-minute aim by the codes
-bench alone.
+bench alone: `bash .ci/run` on a clean clone of be1b935 took 55.9 minutes
+and 307 CPU minutes, with both configurations OPEN and the same figures
+as above.
