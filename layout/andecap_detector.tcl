@@ -41,8 +41,13 @@ proc paint_box {layer x0 y0 x1 y1} {
 # Devices
 # ----------------------------------------------------------------------------
 
-# Reads a generated cell's outline and its metal1 outline, in um.
+# Reads a generated cell's outline and its metal1 outline, in um, once for
+# each cell (the generator hands equal devices the same cell).
+array set outlines {}
+
 proc outline {def} {
+    global outlines
+    if {[info exists outlines($def)]} { return $outlines($def) }
     writeall force $def
     set fh [open $def.mag]
     set layer ""
@@ -57,7 +62,8 @@ proc outline {def} {
         if {$layer eq "metal1"} { set m1 [grow_bbox $m1 $r] }
     }
     close $fh
-    return [list $all $m1]
+    set outlines($def) [list $all $m1]
+    return $outlines($def)
 }
 
 proc grow_bbox {b r} {

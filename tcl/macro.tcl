@@ -49,6 +49,11 @@ proc macro::setup {} {
             error "macro: cannot read $file"
         }
     }
+    # Whether the netlist holds the drawn detector, read once a run
+    variable drawn
+    set fh [open $netlist]
+    set drawn [regexp -nocase -line {^\.subckt\s+andecap_detector\s} [read $fh]]
+    close $fh
     ngspice::number "SIGNOFF_VDD" $vdd
     ngspice::number "SIGNOFF_TEMP" $temp
 }
@@ -77,14 +82,11 @@ proc macro::include_lines {temp} {
     return [join $lines \n]
 }
 
-# Whether the netlist holds the drawn detector, whose inner nets are flat:
-# xcomp/set_a_n is xcomp_set_a_n there.
+# Whether the netlist holds the drawn detector (macro::setup reads it once),
+# whose inner nets are flat: xcomp/set_a_n is xcomp_set_a_n there.
 proc macro::drawn {} {
-    variable netlist
-    set fh [open $netlist]
-    set text [read $fh]
-    close $fh
-    return [regexp -nocase -line {^\.subckt\s+andecap_detector\s} $text]
+    variable drawn
+    return $drawn
 }
 
 # A net inside the detector, by its path in the schematic

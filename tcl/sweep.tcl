@@ -4,8 +4,9 @@
 
 namespace eval sweep {
     # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset,
-    # fitted to the trim probes of the extracted detector at tt (design
-    # notes, section 8). It only places the first step of each sweep.
+    # from the trim probes of the extracted detector at tt before the law
+    # was re-solved, scaled by the re-solve's 1/1.83 (design notes, section
+    # 8). It only places the first step of each sweep.
     variable law_top_mv    185.6
     variable law_ratio     0.101
     variable law_offset_mv -33.7
