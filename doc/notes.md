@@ -530,6 +530,21 @@ capacitances are from signoff extract.
     their figures say so; every macro bench and the detector bench run on
     the extraction.
 
+32. Drawing the script met four traps, each fixed in the script. Magic
+    extracted no poly resistor once a DRC check had run in the same
+    session (checks while drawing extracted first from then on, and with
+    guard 0 the generator drew no well for the resistor to extract in); a
+    generator cell placed by its lower-left corner landed 0.27 um off for a resistor, so every
+    device is placed by its origin; the generator joins the MIM units of a
+    column only, so each column gets its own pins; and a metal3 trunk
+    across a row of capacitors shorted VFILT to VSS through a bottom plate,
+    so every trunk that reaches the filter capacitor passes the smaller
+    capacitors at their left, 1.34 um or more away (capm.11).
+33. A via pad wider than its track left notches that Magic's DRC counts as
+    spacing errors (met2.2), and one tap at the end of a long group left
+    diffusion 15 um from it (LU.3). Tracks are as wide as the pads, and a
+    tap stands after every 10 um of devices.
+
 ### 8.4 Schematic and extracted, side by side
 
 Extracted: `signoff run` of both configurations on a clean clone of
