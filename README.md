@@ -136,7 +136,10 @@ built yet and the block budgets that stay open.
 (79 Tcl tests, SIGNOFF OPEN for both configurations, exit 0) in 55.9
 minutes and 307 CPU minutes on 8 cores, with the same figures; that is
 over CI's 30-minute aim, because of the codes bench (design notes,
-section 8.6).
+section 8.6). Of the later commits, bbd1401 changes code without changing
+behaviour (the netlist and each generated cell are read once); it was
+checked by the Tcl tests, an extraction identical to CI's and one trim at
+tt (40.5 mV, as in CI), not by another CI run.
 
 ## 4 Trim
 
