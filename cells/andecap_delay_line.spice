@@ -29,8 +29,10 @@ XCL   VL    VSS   sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 * its current follows VL - VFILT, and which a plain NMOS resets at once on
 * the other edge. A ramp too slow to finish before that reset never reaches
 * the output, which the comparator reads as the slower edge.
-XINP  INB   IN    VDD   VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XINN  INB   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+* INB carries 4 um of gates and about 15 fF of drawn wiring; at 1/0.5 um it
+* fell in 90 ps at tt and started each rising ramp late in its window
+XINP  INB   IN    VDD   VDD sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XINN  INB   IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Rising IN edge
 XPSR  PR    VBP   VL    VL  sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -53,14 +55,19 @@ XNIF  NF    IN    VSS   VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.2
 * of VDD - VFILT, which a droop takes away, and mask most of the droop. The
 * sense inverters trip near VL/2, well above the NMOS threshold, so the
 * starved ramp carries most of the delay.
-XSPR  SR    NR    VL    VL  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
-XSNR  SR    NR    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XOPR  OUTP  SR    VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XONR  OUTP  SR    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+* The sizes are for the drawn wiring: each sense output carries about 6 fF
+* and each line output about 22 fF of wire to the comparator's two rows. At
+* 0.84/0.42 and 1/0.5 um the sense and output stages took 300 ps at tt on
+* the extraction, and the rising outputs did not finish inside their CLKD
+* window.
+XSPR  SR    NR    VL    VL  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XSNR  SR    NR    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XOPR  OUTP  SR    VL    VL  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XONR  OUTP  SR    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-XSPF  SF    NF    VL    VL  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26  ps=2.26
-XSNF  SF    NF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
-XOPF  OUTN  SF    VL    VL  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XONF  OUTN  SF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.15 as=0.15 pd=1.58  ps=1.58
+XSPF  SF    NF    VL    VL  sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XSNF  SF    NF    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XOPF  OUTN  SF    VL    VL  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XONF  OUTN  SF    VSS   VSS sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 .ends andecap_delay_line

@@ -669,8 +669,8 @@ proc line_rows {} {
     set n [list VSS]
     set p [list VDD]
     foreach which {C V} {
-        lappend n [L $which {XINN nfet 0.5 0.15 INB IN VSS}] [L $which {XSELN nfet 0.42 0.15 SELB SEL VSS}]
-        lappend p [L $which {XINP pfet 1 0.15 INB IN VDD}] [L $which {XSELP pfet 0.42 0.15 SELB SEL VDD}]
+        lappend n [L $which {XINN nfet 1.5 0.15 INB IN VSS}] [L $which {XSELN nfet 0.42 0.15 SELB SEL VSS}]
+        lappend p [L $which {XINP pfet 3 0.15 INB IN VDD}] [L $which {XSELP pfet 0.42 0.15 SELB SEL VDD}]
     }
     row line_aux [list $n $p]
 
@@ -679,12 +679,12 @@ proc line_rows {} {
     # spans only the well gap. The halves stand C V C V, so that each line
     # is the other moved by one half, and each role of a line keeps one
     # track in every channel of this row (track_at).
-    set rn {{XONR nfet 0.5 0.15 OUTP SR VSS} {XSNR nfet 0.42 0.15 SR NR VSS} {XNIR nfet 1 0.15 NR INB VSS}}
-    set rp {{XPIR pfet 2 0.15 NR INB PR} {XSPR pfet 0.84 0.15 SR NR VL}
-            {XPCR pfet 1 0.15 PR IN VL} {XOPR pfet 1 0.15 OUTP SR VL}}
-    set fn {{XONF nfet 0.5 0.15 OUTN SF VSS} {XSNF nfet 0.42 0.15 SF NF VSS} {XNIF nfet 1 0.15 NF IN VSS}}
-    set fp {{XPIF pfet 2 0.15 NF IN PF} {XSPF pfet 0.84 0.15 SF NF VL}
-            {XPCF pfet 1 0.15 PF INB VL} {XOPF pfet 1 0.15 OUTN SF VL}}
+    set rn {{XONR nfet 2 0.15 OUTP SR VSS} {XSNR nfet 0.84 0.15 SR NR VSS} {XNIR nfet 1 0.15 NR INB VSS}}
+    set rp {{XPIR pfet 2 0.15 NR INB PR} {XSPR pfet 1.68 0.15 SR NR VL}
+            {XPCR pfet 1 0.15 PR IN VL} {XOPR pfet 4 0.15 OUTP SR VL}}
+    set fn {{XONF nfet 2 0.15 OUTN SF VSS} {XSNF nfet 0.84 0.15 SF NF VSS} {XNIF nfet 1 0.15 NF IN VSS}}
+    set fp {{XPIF pfet 2 0.15 NF IN PF} {XSPF pfet 1.68 0.15 SF NF VL}
+            {XPCF pfet 1 0.15 PF INB VL} {XOPF pfet 4 0.15 OUTN SF VL}}
     set groups {}
     foreach {which half} {C r V r C f V f} {
         set ng [list VSS TAP]
@@ -792,14 +792,14 @@ proc filter_rows {} {
     }
     # Bank: 4.2 um units at one length, binary weighted, in one row with a
     # dummy unit (all terminals on VDD) at each end
-    set unit {pfet 4.2 1}
+    set unit {pfet 4.2 0.48}
     set bank [list VDD [list XDUM1 {*}$unit VDD VDD VDD]]
     foreach {bit units} {0 1 1 2 2 4 3 8 4 16} {
         for {set k 1} {$k <= $units} {incr k} {
             lappend bank [list XR${bit}_$k {*}$unit VFILT CODE$bit VDD]
         }
     }
-    lappend bank [list XRH {*}$unit VFILT SWB VDD] [list XDUM2 {*}$unit VDD VDD VDD]
+    lappend bank [list XRH pfet 4.2 0.625 VFILT SWB VDD] [list XDUM2 {*}$unit VDD VDD VDD]
     row filt_bank [list $bank]
     row filt_p {
         {VDD {XTIP pfet 2 0.15 STARTB TIMER VDD} {XSTP pfet 0.84 0.15 START STARTB VDD}
@@ -817,7 +817,7 @@ proc passive_rows {} {
         {- {XRD1 r0p35 8 CKT RD1} {XRD2 r0p35 8 D1 RD2}}
     }
     row res {
-        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 2.9 VDD VFILT}}
+        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 1.81 VDD VFILT}}
     }
     row caps_small {
         {- {XCBP mim 27.6 27.6 2 1 VBP VFILT} {XCT mim 22 22 1 1 TIMER VDD}

@@ -3,15 +3,18 @@
 # ----------------------------------------------------------------------------
 
 namespace eval sweep {
-    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset,
-    # from the trim probes of the extracted detector at tt before the law
-    # was re-solved, scaled by the re-solve's 1/1.83 (design notes, section
-    # 8). It only places the first step of each sweep.
-    variable law_top_mv    185.6
-    variable law_ratio     0.101
-    variable law_offset_mv -33.7
+    # Expected law: V_SW(code) = top / (1 + (31 - code) * ratio) + offset.
+    # top and ratio are the filter drop VDD - VFILT of the extracted
+    # detector at tt, 14.7, 25.5 and 81.8 mV at codes 0, 16 and 31, and the
+    # offset is its mean distance from V_SW there, read by a FORCE ramp of
+    # 1 mV/ns (design notes, section 8). It only places the first step of
+    # each sweep.
+    variable law_top_mv    81.8
+    variable law_ratio     0.147
+    variable law_offset_mv 6.5
     variable filter_c     40e-12
-    variable line_current 404e-6
+    # The filter current at code 31, 81.8 mV over the base of about 350 ohm
+    variable line_current 233e-6
 
     variable step_hold    4e-9
     variable step_edge    0.1e-9
