@@ -612,3 +612,102 @@ configurations side by side and is over its 30-minute aim by the codes
 bench alone: `bash .ci/run` on a clean clone of be1b935 took 55.9 minutes
 and 307 CPU minutes, with both configurations OPEN and the same figures
 as above.
+
+### 8.7 Fourth attempt: stages sized for the wiring, law re-solved
+
+Stage timings on the extraction of ecb5d44, read from ad hoc ngspice
+decks outside the project (the extracted detector with the array's input
+stage, FORCE held 0, 40 and 80 mV below VDD at code 16, every node of both
+lines saved at 5 ps), showed where the time went:
+
+- The CLKD windows of the extraction are far from half a nanosecond: CLKD
+  is high for 431 to 467 ps at tt, 355 to 387 ps at fast and 581 to 729
+  ps at slow, and low for the rest of each nanosecond (297 to 373 ps at
+  slow). The rising half-lines work inside the high window and the
+  falling ones inside the low window.
+- The starved node PR, precharged to VL, carries 10 fF of wire, and the
+  ramp node 4 fF. When the switch closes, charge sharing lifts the ramp
+  node to about 1.2 V at once (at tt); the starved current, about 13 uA,
+  adds only 0.1 V in the next 300 ps. The sense inverter then fights at
+  that level: from the ramp crossing VL/2 to the line output crossing it
+  took 300 ps at tt (falling half) where the schematic takes 100 ps. The
+  rising outputs did not finish inside their window at tt and fast, nor
+  the falling ones at slow.
+
+The sense inverters (0.84/0.42 to 1.68/0.84 um), the output inverters
+(1/0.5 to 4/2 um) and the clock inverter that makes INB (1/0.5 to 3/1.5
+um) were sized for the wiring, in the schematic and the layout. The larger
+stages draw more of the constant line's charge from VFILT, so the filter
+law was solved again: the base resistor 2.9 to 1.81 um long, and the code
+units 0.48 um long (every unit conductance 2.93 times the schematic's
+first solution) with the hysteresis segment kept at 0.625 um. DRC and LVS
+stay clean; the cell is 77539 um2 (signoff run, 64819d1).
+
+The law, read by the ramp bench (`signoff sim
+signoff/andecap_detector.toml ramp`, FORCE falling 1 mV/ns, on 64819d1
+with the bench added), V_SW and the filter drop VDD - VFILT in mV:
+
+| Corner | code 0 | code 16 | code 31 |
+|---|---|---|---|
+| tt | 21.8 (drop 14.7) | 32.7 (25.5) | 91.9 (81.8) |
+| slow | 47.2 (6.2) | 51.1 (10.7) | 68.8 (31.9) |
+| fast | 48.3 (15.2) | 57.4 (25.7) | 107.3 (82.7) |
+
+V_SW stands 7 to 10 mV above the drop at tt, but 37 to 41 mV above it at
+slow and 25 to 33 mV at fast. At slow only the rising arbiter decides,
+since the falling outputs do not finish inside their window; at fast a
+slip on the constant line's rising ramp node alone did not move the
+trim (44.0 mV at code 0 with and without it, signoff sim trim, fast), so
+the falling arbiter sets the threshold there.
+
+Experiments on edited copies of the extraction (not layouts; ad hoc decks,
+FORCE ramp of 1 mV/ns, codes 0, 16 and 31) that did not become the design:
+
+- The constant line's INB couples 4.45 fF to CLKD, the variable line's
+  0.85 fF, which makes the constant rising edge 4 to 5 ps late. Making the
+  two couplings equal moved the thresholds by less than 4 mV.
+- The comparator's set nodes carry 1.9 fF (arbiter A) and 3 fF (B) more
+  than its reset nodes, and SET_B_N couples 8.9 fF to RESET_B_N. Balancing
+  the loads lowered the tt threshold by 4 to 5 mV and left slow and fast
+  as they were; doubling every arbiter device made tt worse.
+- The starving device moved below the switch, with its drain on the ramp
+  node and the switch at VL, so that no precharged node shares its charge:
+  with the replica 1.1 um wide instead of 12 um the offsets at fast fell
+  to 10 and 11 mV and at tt to 8 mV, but the rising outputs came 460 to
+  630 ps after their edge, past the rising window at tt, and the falling
+  outputs at slow did not finish inside theirs.
+
+What the next revision needs: a doubler whose windows stay near 500 ps at
+every corner (the extraction spreads them from 297 to 729 ps), starved
+ramps without a precharged node between starver and ramp, and a constant
+line whose switching charge does not flow through the trimmed resistance.
+
+Results of this attempt (signoff run of both configurations on a clean
+clone of 64819d1, side by side):
+
+| Row | This attempt | Before it (ecb5d44) |
+|---|---|---|
+| suppression (tt, slow, fast) | 2.29, 1.72, 2.82 dB | 1.29 dB, no value, 1.34 dB |
+| latency, crossing to SW at tt | 2.18 to 2.87 ns | |
+| loop_settles | 0 at every corner | 0, no value, 0 |
+| trim_landing, macro (18 samples) | tt 38.5 to 40.5 mV; fast one sample at 58.0 mV, slow two at 93.0 and 101.5 mV (code 0) | tt 39.0 to 61.0 mV, fast 40.0 to 92.5 mV, slow no threshold |
+| trim_landing, detector alone | 40.5 mV tt (code 19), 43.5 mV slow and 44.0 mV fast (code 0) | 40.5 mV tt, 93.0 mV fast, slow no threshold |
+| held_over_temperature | 36.0 mV at -40 C, 44.5 mV at 105 C | 48.5 and 41.0 mV |
+| offset_sigma | 9.2 mV over 15 samples, 5 gave no value | 17.1 mV over 14, 6 gave no value |
+| untrimmed_mid (stretch) | 29.0 mV tt, 48.0 mV fast | 37.0, 96.5 mV, no value at slow |
+| quiescent | 1021.7 uA | 815 uA |
+| startup | 59.0, 500, 79.6 ns at tt, slow, fast | 53.5, 500, 80.6 ns |
+
+The code law at tt, the ripple row at slow and fast and the slow sample of
+the offset bench had not finished when that run was stopped; their
+figures are from the CI run named in the README. The trim of the detector
+alone now lands at every corner, so its row has left signoff/pending, but
+at slow and fast on code 0, the bottom of the code range. The planted
+slip far_ramp_track (variable rising ramp node on the far track) is no
+longer caught: the trim absorbs it and lands at 39.0 to 40.5 mV at codes
+24 and 25. far_const_ramp_track (both ramp nodes of the constant line on
+the far track) raises V_SW at code 0 to 98.5 mV at fast and 55.2 mV at
+slow (signoff sim ramp on the patched copy), past the trim's window; it
+is the layout fault of the detector configuration. The start-up row still
+fails at slow, because the bench's droop sets no SW there, so the circuit
+fault timer_to_vdd still cannot be counted.
