@@ -17,30 +17,35 @@
 * variable pin that falls first would otherwise reopen the other side. INP
 * carries dummies of the tail and precharge gates, so the pins stay matched.
 
-* Tail, and a wide foot that adds little series resistance
-XAT   TAIL_A    CKP       FOOT_A    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Every arbiter device is twice the schematic's first size, for the drawn
+* wiring: the regenerative nodes carry 15 to 27 fF of wire, and at the first
+* size the extracted arbiter took 260 ps from its constant edge to a
+* decision at tt, and the state write 190 ps more (design notes, section 8).
+
+* Tail, and a foot that adds little series resistance
+XAT   TAIL_A    CKP       FOOT_A    VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XAF   FOOT_A    OK        VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
-* Input pair, small so that each pin stays near 12 fF
-XAIS  DRAIN_AS  CKP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XAIR  DRAIN_AR  INP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Input pair
+XAIS  DRAIN_AS  CKP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAIR  DRAIN_AR  INP       TAIL_A    VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Regenerative pair, NMOS as wide as the input pair
-XANS  SET_A_N   RESET_A_N DRAIN_AS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XANR  RESET_A_N SET_A_N   DRAIN_AR  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XAPS  SET_A_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XANS  SET_A_N   RESET_A_N DRAIN_AS  VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XANR  RESET_A_N SET_A_N   DRAIN_AR  VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAPS  SET_A_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XAPR  RESET_A_N SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-* Precharge, sized to finish inside the 0.25 ns low phase
-XAQS  SET_A_N   CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XADS  DRAIN_AS  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XADR  DRAIN_AR  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Precharge
+XAQS  SET_A_N   CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XAQR  RESET_A_N CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XADS  DRAIN_AS  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XADR  DRAIN_AR  CKP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Dummies of the tail and precharge gates, equal in gate area
-XATD  VSS       INP       VSS       VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XAQD  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XADD  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XATD  VSS       INP       VSS       VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XAQD  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XADD  VDD       INP       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * Release on clock loss, since a stopped clock can hold CKP high (minimum size)
 XAKS  SET_A_N   OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -50,30 +55,30 @@ XAKR  RESET_A_N OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 * Arbiter B, rising CKN against rising INN
 * ----------------------------------------------------------------------------
 
-* Tail, and a wide foot that adds little series resistance
-XBT   TAIL_B    CKN       FOOT_B    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Tail, and a foot that adds little series resistance
+XBT   TAIL_B    CKN       FOOT_B    VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XBF   FOOT_B    OK        VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
 
-* Input pair, small so that each pin stays near 12 fF
-XBIS  DRAIN_BS  CKN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBIR  DRAIN_BR  INN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Input pair
+XBIS  DRAIN_BS  CKN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBIR  DRAIN_BR  INN       TAIL_B    VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Regenerative pair, NMOS as wide as the input pair
-XBNS  SET_B_N   RESET_B_N DRAIN_BS  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBNR  RESET_B_N SET_B_N   DRAIN_BR  VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBPS  SET_B_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBPR  RESET_B_N SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+XBNS  SET_B_N   RESET_B_N DRAIN_BS  VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBNR  RESET_B_N SET_B_N   DRAIN_BR  VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBPS  SET_B_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBPR  RESET_B_N SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
 
-* Precharge, sized to finish inside the 0.25 ns low phase
-XBQS  SET_B_N   CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBQR  RESET_B_N CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-XBDS  DRAIN_BS  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBDR  DRAIN_BR  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Precharge
+XBQS  SET_B_N   CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBQR  RESET_B_N CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
+XBDS  DRAIN_BS  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBDR  DRAIN_BR  CKN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * Dummies of the tail and precharge gates, equal in gate area
-XBTD  VSS       INN       VSS       VSS sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBQD  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58 ps=4.58
-XBDD  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBTD  VSS       INN       VSS       VSS sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBQD  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
+XBDD  VDD       INN       VDD       VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * Release on clock loss, since a stopped clock can hold CKN high (minimum size)
 XBKS  SET_B_N   OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -90,21 +95,22 @@ XBKR  RESET_B_N OK        VDD       VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 * held by the other arbiter is released as its constant pin falls, which
 * is also when the new decision starts.
 
-* Set inverters, light so that the arbiter decides fast
-XSAP  SET_A     SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XSAN  SET_A     SET_A_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XSBP  SET_B     SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XSBN  SET_B     SET_B_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=0.8  l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* Set inverters, twice the first size like the arbiters
+XSAP  SET_A     SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XSAN  SET_A     SET_A_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XSBP  SET_B     SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=3.2  l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XSBN  SET_B     SET_B_N   VSS       VSS sky130_fd_pr__nfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * Dummy gates, so that each set output carries the load of its reset output
-XSDA  VDD       SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-XSDB  VDD       SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=1.7  l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+XSDA  VDD       SET_A_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=3.4  l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XSDB  VDD       SET_B_N   VDD       VDD sky130_fd_pr__pfet_01v8 w=3.4  l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* Writes, wide because STATE_N drives both output stages
-XWRA  STATE_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XWRB  STATE_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16  as=1.16  pd=8.58 ps=8.58
-XWSA  STATE_N   SET_A     VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
-XWSB  STATE_N   SET_B     VSS       VSS sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58 ps=6.58
+* Writes, wide because STATE_N drives both output stages and carries
+* about 27 fF of wire
+XWRA  STATE_N   RESET_A_N VDD       VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6
+XWRB  STATE_N   RESET_B_N VDD       VDD sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.6 ps=16.6
+XWSA  STATE_N   SET_A     VSS       VSS sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
+XWSB  STATE_N   SET_B     VSS       VSS sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74  as=1.74  pd=12.6 ps=12.6
 
 * Clear on clock loss, once both arbiters are released. Both keeper nodes
 * are driven, because one weak device alone stalls against the keeper at

@@ -729,53 +729,53 @@ proc comparator_rows {} {
     # so that the four outputs reach two rows only
     row comp_n1 {
         {VSS {XHCS nfet 0.42 0.15 CKP VSS DUMMY_A} {XHAS nfet 0.42 0.15 INP SW HYS_A}
-             {XAF nfet 3 0.15 FOOT_A OK VSS} {XAT nfet 1.5 0.15 TAIL_A CKP FOOT_A}
-             {XAIS nfet 1.5 0.15 DRAIN_AS CKP TAIL_A} {XAIR nfet 1.5 0.15 DRAIN_AR INP TAIL_A}
-             {XANS nfet 1.5 0.15 SET_A_N RESET_A_N DRAIN_AS} {XANR nfet 1.5 0.15 RESET_A_N SET_A_N DRAIN_AR}
-             {XATD nfet 1.5 0.15 VSS INP VSS}
-             {XBTD nfet 1.5 0.15 VSS INN VSS}
-             {XBNR nfet 1.5 0.15 RESET_B_N SET_B_N DRAIN_BR} {XBNS nfet 1.5 0.15 SET_B_N RESET_B_N DRAIN_BS}
-             {XBIR nfet 1.5 0.15 DRAIN_BR INN TAIL_B} {XBIS nfet 1.5 0.15 DRAIN_BS CKN TAIL_B}
-             {XBT nfet 1.5 0.15 TAIL_B CKN FOOT_B} {XBF nfet 3 0.15 FOOT_B OK VSS}
+             {XAF nfet 3 0.15 FOOT_A OK VSS} {XAT nfet 3 0.15 TAIL_A CKP FOOT_A}
+             {XAIS nfet 3 0.15 DRAIN_AS CKP TAIL_A} {XAIR nfet 3 0.15 DRAIN_AR INP TAIL_A}
+             {XANS nfet 3 0.15 SET_A_N RESET_A_N DRAIN_AS} {XANR nfet 3 0.15 RESET_A_N SET_A_N DRAIN_AR}
+             {XATD nfet 3 0.15 VSS INP VSS}
+             {XBTD nfet 3 0.15 VSS INN VSS}
+             {XBNR nfet 3 0.15 RESET_B_N SET_B_N DRAIN_BR} {XBNS nfet 3 0.15 SET_B_N RESET_B_N DRAIN_BS}
+             {XBIR nfet 3 0.15 DRAIN_BR INN TAIL_B} {XBIS nfet 3 0.15 DRAIN_BS CKN TAIL_B}
+             {XBT nfet 3 0.15 TAIL_B CKN FOOT_B} {XBF nfet 3 0.15 FOOT_B OK VSS}
              {XHBS nfet 0.42 0.15 INN SW HYS_B} {XHDS nfet 0.42 0.15 CKN VSS DUMMY_B}}
     }
     row comp_p1 {
         {VDD {XHCC pfet 0.45 0.3 VDD DUMMY_A VDD} {XHAC pfet 0.45 0.3 VDD HYS_A VDD}
-             {XAKS pfet 0.42 0.15 SET_A_N OK VDD} {XAQS pfet 1 0.15 SET_A_N CKP VDD}
-             {XAPS pfet 1 0.15 SET_A_N RESET_A_N VDD} {XAPR pfet 1 0.15 RESET_A_N SET_A_N VDD}
-             {XAQR pfet 1 0.15 RESET_A_N CKP VDD} {XAKR pfet 0.42 0.15 RESET_A_N OK VDD}
-             {XADS pfet 0.42 0.15 DRAIN_AS CKP VDD} {XADR pfet 0.42 0.15 DRAIN_AR CKP VDD}
-             {XAQD pfet 2 0.15 VDD INP VDD} {XADD pfet 0.84 0.15 VDD INP VDD}
+             {XAKS pfet 0.42 0.15 SET_A_N OK VDD} {XAQS pfet 2 0.15 SET_A_N CKP VDD}
+             {XAPS pfet 2 0.15 SET_A_N RESET_A_N VDD} {XAPR pfet 2 0.15 RESET_A_N SET_A_N VDD}
+             {XAQR pfet 2 0.15 RESET_A_N CKP VDD} {XAKR pfet 0.42 0.15 RESET_A_N OK VDD}
+             {XADS pfet 0.84 0.15 DRAIN_AS CKP VDD} {XADR pfet 0.84 0.15 DRAIN_AR CKP VDD}
+             {XAQD pfet 4 0.15 VDD INP VDD} {XADD pfet 1.68 0.15 VDD INP VDD}
              {XKD2 pfet 0.75 0.15 VDD INP VDD}
              {XKP3 pfet 0.42 0.15 PUMP_N CKP VDD} {XKP4 pfet 0.42 0.15 KEEP CKN PUMP_N}
              {XKP2 pfet 0.42 0.15 KEEP CKP PUMP_P} {XKP1 pfet 0.42 0.15 PUMP_P CKN VDD}
              {XKD4 pfet 0.75 0.15 VDD INN VDD}
-             {XBDD pfet 0.84 0.15 VDD INN VDD} {XBQD pfet 2 0.15 VDD INN VDD}
-             {XBDR pfet 0.42 0.15 DRAIN_BR CKN VDD} {XBDS pfet 0.42 0.15 DRAIN_BS CKN VDD}
-             {XBKR pfet 0.42 0.15 RESET_B_N OK VDD} {XBQR pfet 1 0.15 RESET_B_N CKN VDD}
-             {XBPR pfet 1 0.15 RESET_B_N SET_B_N VDD} {XBPS pfet 1 0.15 SET_B_N RESET_B_N VDD}
-             {XBQS pfet 1 0.15 SET_B_N CKN VDD} {XBKS pfet 0.42 0.15 SET_B_N OK VDD}
+             {XBDD pfet 1.68 0.15 VDD INN VDD} {XBQD pfet 4 0.15 VDD INN VDD}
+             {XBDR pfet 0.84 0.15 DRAIN_BR CKN VDD} {XBDS pfet 0.84 0.15 DRAIN_BS CKN VDD}
+             {XBKR pfet 0.42 0.15 RESET_B_N OK VDD} {XBQR pfet 2 0.15 RESET_B_N CKN VDD}
+             {XBPR pfet 2 0.15 RESET_B_N SET_B_N VDD} {XBPS pfet 2 0.15 SET_B_N RESET_B_N VDD}
+             {XBQS pfet 2 0.15 SET_B_N CKN VDD} {XBKS pfet 0.42 0.15 SET_B_N OK VDD}
              {XHBC pfet 0.45 0.3 VDD HYS_B VDD} {XHDC pfet 0.45 0.3 VDD DUMMY_B VDD}}
     }
     row comp_n2 {
-        {VSS {XSAN nfet 0.8 0.15 SET_A SET_A_N VSS} {XWSA nfet 3 0.15 STATE_N SET_A VSS}
+        {VSS {XSAN nfet 1.6 0.15 SET_A SET_A_N VSS} {XWSA nfet 6 0.15 STATE_N SET_A VSS}
              {XKSN nfet 0.42 0.15 STATE STATE_N VSS} {XKFN nfet 0.42 1 STATE_N STATE VSS}
              {XCLN nfet 0.84 0.15 STATE OK_N VSS} {XKIN nfet 0.42 0.15 OK_N KEEP VSS}
              {XKON nfet 0.5 0.15 OK OK_N VSS} {XDN nfet 2.5 0.15 DUMP STATE_N VSS}
              {XWN nfet 3 0.15 SW STATE_N VSS} {XWCN nfet 0.42 0.15 SWB SW VSS}
              {XKC1 nfet 1 0.6 VSS PUMP_P VSS} {XKC2 nfet 1 0.6 VSS PUMP_N VSS}
              {XKC3 nfet 1 0.6 VSS KEEP VSS} {XKL nfet 0.42 10 KEEP VDD VSS}
-             {XWSB nfet 3 0.15 STATE_N SET_B VSS} {XSBN nfet 0.8 0.15 SET_B SET_B_N VSS}}
+             {XWSB nfet 6 0.15 STATE_N SET_B VSS} {XSBN nfet 1.6 0.15 SET_B SET_B_N VSS}}
     }
     row comp_p2 {
-        {VDD {XSAP pfet 1.6 0.15 SET_A SET_A_N VDD} {XSDA pfet 1.7 0.15 VDD SET_A_N VDD}
-             {XWRA pfet 4 0.15 STATE_N RESET_A_N VDD}
+        {VDD {XSAP pfet 3.2 0.15 SET_A SET_A_N VDD} {XSDA pfet 3.4 0.15 VDD SET_A_N VDD}
+             {XWRA pfet 8 0.15 STATE_N RESET_A_N VDD}
              {XKSP pfet 0.42 0.15 STATE STATE_N VDD} {XKFP pfet 0.42 1 STATE_N STATE VDD}
              {XCLP pfet 0.84 0.15 STATE_N OK VDD} {XKIP pfet 0.42 0.15 OK_N KEEP VDD}
              {XKOP pfet 1 0.15 OK OK_N VDD} {XDP pfet 4 0.15 DUMP STATE_N VDD}
              {XWP pfet 5 0.15 SW STATE_N VDD} {XWCP pfet 0.84 0.15 SWB SW VDD}
-             {XWRB pfet 4 0.15 STATE_N RESET_B_N VDD}
-             {XSDB pfet 1.7 0.15 VDD SET_B_N VDD} {XSBP pfet 1.6 0.15 SET_B SET_B_N VDD}}
+             {XWRB pfet 8 0.15 STATE_N RESET_B_N VDD}
+             {XSDB pfet 3.4 0.15 VDD SET_B_N VDD} {XSBP pfet 3.2 0.15 SET_B SET_B_N VDD}}
     }
 }
 
