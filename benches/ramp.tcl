@@ -14,12 +14,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. tcl andecap.tcl]
 
-if {[lindex $argv 0] eq "alone"} {
-    set macro::wrapper benches/detector_alone.spice
-} elseif {[llength $argv]} {
-    puts stderr "usage: tclsh benches/ramp.tcl ?alone?"
-    exit 1
-}
+macro::arguments $argv ramp.tcl
 
 set ramp_depth 0.15     ;# V, over which SW must rise
 set ramp_rate  1e6      ;# V/s, 1 mV/ns

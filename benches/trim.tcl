@@ -6,12 +6,7 @@ source [file join [file dirname [file normalize [info script]]] .. tcl andecap.t
 
 # "tclsh trim.tcl alone" trims the detector with the array's input stage in
 # place of the array (signoff/andecap_detector.toml).
-if {[lindex $argv 0] eq "alone"} {
-    set macro::wrapper benches/detector_alone.spice
-} elseif {[llength $argv]} {
-    puts stderr "usage: tclsh benches/trim.tcl ?alone?"
-    exit 1
-}
+macro::arguments $argv trim.tcl
 
 macro::main {
     set trimmed [trim::search {sweep::probe 27} 40.0]

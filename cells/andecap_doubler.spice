@@ -38,13 +38,24 @@ XPE   DLB   DLT   VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.
 XNE   DLB   DLT   VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ----------------------------------------------------------------------------
-* Exclusive OR and line driver
+* Exclusive NOR and line driver
 * ----------------------------------------------------------------------------
 
-XNA   X     DLB   CKB   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPA   X     DLT   CKB   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XNB   X     DLT   CKT   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPB   X     DLB   CKT   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* A static complementary gate, X = XNOR(CKT, DLT), so that X swings from
+* rail to rail through no more than two devices in series. The pass-gate
+* XOR it replaces passed its high level through the idle transmission gate
+* and a PMOS pass device: on the extraction at slow X rose in 250 ps, the
+* short low phase of CLKD stopped at 0.44 V, and after an 80 mV droop of
+* the rail CLKD stopped doubling (design notes, section 8). Stacked pairs
+* at twice the inverters' widths.
+XEN1  X     CKT   SA    VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XEN2  SA    DLB   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XEN3  X     CKB   SB    VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XEN4  SB    DLT   VSS   VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XEP1  PX    CKT   VDD   VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XEP2  PX    DLB   VDD   VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XEP3  X     CKB   PX    VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XEP4  X     DLT   PX    VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 XPO   CLKD  X     VDD   VDD sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=1.1 as=1.1 pd=8.14 ps=8.14
 XNO   CLKD  X     VSS   VSS sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36

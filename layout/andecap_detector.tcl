@@ -614,7 +614,7 @@ proc label_ports {ports} {
 }
 
 # ----------------------------------------------------------------------------
-# Doubler: inverters, XOR and two poly RC delays (cells/andecap_doubler.spice)
+# Doubler: inverters, XNOR and two poly RC delays (cells/andecap_doubler.spice)
 # ----------------------------------------------------------------------------
 
 proc doubler_rows {} {
@@ -622,14 +622,16 @@ proc doubler_rows {} {
         {VSS {XNI nfet 1.68 0.15 CKA CLK VSS} {XNT nfet 1.68 0.15 CKT CKA VSS}
              {XNG nfet 1.26 0.15 CKB VDD CKA} {XND1 nfet 0.84 0.15 D1 RD1 VSS}
              {XND2 nfet 0.84 0.15 DLT RD2 VSS} {XNE nfet 0.84 0.15 DLB DLT VSS}
-             {XNA nfet 0.84 0.15 X DLB CKB} {XNB nfet 0.84 0.15 X DLT CKT}
+             {XEN1 nfet 1.68 0.15 X CKT SA} {XEN2 nfet 1.68 0.15 SA DLB VSS}
+             {XEN3 nfet 1.68 0.15 X CKB SB} {XEN4 nfet 1.68 0.15 SB DLT VSS}
              {XNO nfet 1.89 0.15 CLKD X VSS}}
     }
     row dbl_p {
         {VDD {XPI pfet 3.36 0.15 CKA CLK VDD} {XPT pfet 2.52 0.15 CKT CKA VDD}
              {XPG pfet 1.68 0.15 CKB VSS CKA} {XPD1 pfet 1.68 0.15 D1 RD1 VDD}
              {XPD2 pfet 1.68 0.15 DLT RD2 VDD} {XPE pfet 1.68 0.15 DLB DLT VDD}
-             {XPA pfet 1.68 0.15 X DLT CKB} {XPB pfet 1.68 0.15 X DLB CKT}
+             {XEP1 pfet 3.36 0.15 PX CKT VDD} {XEP2 pfet 3.36 0.15 PX DLB VDD}
+             {XEP3 pfet 3.36 0.15 X CKB PX} {XEP4 pfet 3.36 0.15 X DLT PX}
              {XPO pfet 3.78 0.15 CLKD X VDD}}
     }
 }

@@ -58,6 +58,18 @@ proc macro::setup {} {
     ngspice::number "SIGNOFF_TEMP" $temp
 }
 
+# A bench run as "tclsh BENCH alone" trims or reads the detector with the
+# array's input stage in place of the array (signoff/andecap_detector.toml).
+proc macro::arguments {argv bench} {
+    variable wrapper
+    if {[lindex $argv 0] eq "alone" && [llength $argv] == 1} {
+        set wrapper benches/detector_alone.spice
+    } elseif {[llength $argv]} {
+        puts stderr "usage: tclsh benches/$bench ?alone?"
+        exit 1
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Deck parts
 # ----------------------------------------------------------------------------

@@ -711,3 +711,70 @@ slow (signoff sim ramp on the patched copy), past the trim's window; it
 is the layout fault of the detector configuration. The start-up row still
 fails at slow, because the bench's droop sets no SW there, so the circuit
 fault timer_to_vdd still cannot be counted.
+
+### 8.8 Fifth attempt: the comparator sized for its wiring
+
+A trace of every edge after a FORCE step (ad hoc decks outside the project
+on the extraction of 64819d1, FORCE stepped 80 mV below VDD at code 16, at
+four phases 0.25 ns apart) showed where the rest of the latency went at
+tt: from CLKD to the line output 440 ps on the rising half and 340 ps on
+the falling half, from the constant edge to the arbiter's decision 240 to
+260 ps, and from the decision to the written state 190 ps more. The
+arbiters' regenerative nodes carry 15 to 27 fF of wire, SET_B_N couples
+8.9 fF to RESET_B_N, and the set nodes carry 1.9 and 3 fF more than the
+reset nodes.
+
+Every arbiter device (input pair, tail, regenerative pair, precharge and
+the input pins' dummies), the set inverters, the set-side dummies and the
+four state writes were doubled, first in a copy of the extraction and then
+in the schematic and the layout; the feet, the clock-loss devices, the
+pump and its dummies (XKD2, XKD4) keep their sizes. (In the copy, doubling
+the pump dummies too had left each variable pin 0.66 um of gate heavier
+than its constant pin and lowered the thresholds by a further 2 to 4 mV; the
+drawn design keeps them matched.) DRC and LVS stay clean; the cell is
+194.2 by 407.3 um, 79092 um2 (signoff run --only drc,lvs,pex).
+
+From the FORCE step to SW, the same trace (ns, worst and best of the four
+phases):
+
+| Corner | Before (64819d1) | Comparator doubled (2b32fd9) |
+|---|---|---|
+| tt | 1.22 to 1.89 | 0.92 to 1.36 |
+| fast | 1.12 to 1.60 | 0.76 to 1.23 |
+| slow | 2.13 to 2.87 | 1.98 to 2.72 |
+
+The law by the ramp bench (`signoff sim signoff/andecap_detector.toml
+ramp`, on a clone of 2b32fd9), V_SW and the filter drop in mV:
+
+| Corner | code 0 | code 16 | code 31 |
+|---|---|---|---|
+| tt | 22.7 (drop 16.3) | 34.7 (28.3) | 97.7 (89.7) |
+| slow | 23.1 (6.5) | 28.8 (11.3) | 49.0 (33.8) |
+| fast | 27.3 (16.9) | 38.4 (28.5) | 100.4 (91.5) |
+
+V_SW now stands 6 to 8 mV above the filter drop at tt, 9 to 10 mV at fast
+and 15 to 18 mV at slow, against 7 to 10, 25 to 33 and 37 to 41 mV before.
+The trim of the detector alone lands in the middle of the code range at
+every corner: 39.5 mV at code 20 (tt), 39.5 mV at code 18 (fast) and 40.5
+mV at code 25 (slow) (signoff sim trim on a clone of 2b32fd9). With the
+lower offsets both planted slips are caught: with the variable rising ramp
+node on the far track the trim lands at tt (40.5 mV, code 25) and fast
+(44.0 mV, code 26) but finds no threshold at slow; with both constant ramp
+nodes on the far track V_SW at code 0 reads 88.4 mV at fast (signoff sim
+ramp on the patched copy), past the trim's window.
+
+The slow corner keeps one arbiter. There the CLKD low windows last 250 to
+410 ps, and in one of the two low phases of each clock period CLKD falls
+only to 0.44 V; the falling half-line needs about 450 ps from its edge to
+its output, so no falling decision is made, and SW waits for the rising
+arbiter once a nanosecond. The doubler's delay spreads from about 370 ps
+(fast) to 625 ps (slow), most of it in its poly RC and its resistor and
+capacitor corners; for both half-lines to decide at every corner, the line
+chain would have to fall to about 220 ps at tt, half of what the drawn
+lines take. Tried on a copy of the extraction and not kept: a skewed sense
+inverter (NMOS 2.5 um, PMOS 1 um) with 6/3 um output inverters set no SW
+at all at slow. Nor does the slow corner tolerate another doubler delay:
+with the doubler's resistors 5, 10 or 12 um long instead of 8 um (copies
+of the extraction of 2b32fd9), no step set SW at slow, while tt and fast
+moved by less than 0.1 ns; the slow corner works in a narrow band of the
+doubler's delay.
