@@ -85,7 +85,10 @@ module (`$PYTHON_EXE`). Two commands do all the set-up on a fresh machine.
 | `make check` | the Tcl tests, then `signoff run` on every configuration in signoff/, side by side |
 | `make crossings` | every block bench at the corner crossings, outside CI |
 
-`make sim BENCH=line CORNER=slow` runs one bench at one corner. Only a last
+`make sim BENCH=line CORNER=slow` runs one bench at one corner, and
+`signoff sim signoff/andecap_detector.toml ramp --corner fast` reads the
+code law of the drawn detector at codes 0, 16 and 31 by one slow FORCE
+ramp each (no row judges it). Only a last
 line of `SIGNOFF PASS` from `signoff run` is signed off. While rows stand in
 `signoff/pending`, the run ends `SIGNOFF OPEN` at best. CI runs `.ci/run`,
 which installs what is missing, clears HOME, prints the pending list and

@@ -581,8 +581,9 @@ read the droop one to one.
 
 ### 8.5 What the extracted detector needs
 
-The extracted detector misses every main row at a corner, and the cause is
-one: the wiring of the nets that switch with the clock is 0.63 pF where the
+This section records the drawn detector of ecb5d44; sections 8.7 to 8.9
+follow the attempts made after it. As drawn at ecb5d44, the extracted
+detector misses every main row at a corner, and the cause is one: the wiring of the nets that switch with the clock is 0.63 pF where the
 plan's estimate was near 0.1 pF. Three layout attempts (section 8.2)
 brought the ramp nodes from 15 to 4 fF and matched the two lines within
 0.7 fF on every node, but cannot bring the total near the estimate with
@@ -778,3 +779,67 @@ with the doubler's resistors 5, 10 or 12 um long instead of 8 um (copies
 of the extraction of 2b32fd9), no step set SW at slow, while tt and fast
 moved by less than 0.1 ns; the slow corner works in a narrow band of the
 doubler's delay.
+
+A `signoff run` of both configurations on a clean clone of 2b32fd9,
+stopped once the ringing, trim, held, ripple, startup and idle benches
+had finished (the codes and offset benches had not), gave: suppression
+3.44 dB at tt (worst of eight phases, 3.44 to 4.54 dB, latency from the
+crossing to S3 1.53 to 2.27 ns), 3.65 dB at fast and 1.46 dB at slow, where
+SW never rose during the ring; trim_landing in every finished sample
+(38.5 to 40.5 mV); held_over_temperature 36.0 and 43.0 mV; ripple 0
+toggles at every corner; startup 500 ns at slow; quiescent 1146.8 uA; the
+detector configuration passed DRC, LVS and its trim at every corner. The
+slow ring set no SW because, in normal operation, the rail's own droop
+slows the doubler: after an 80 mV step of the rail at slow (ad hoc deck on
+the extraction, code 25, at -40 C and at 27 C) CLKD stopped doubling and
+SW never rose, where a FORCE step of the same depth in test mode set it.
+
+### 8.9 Sixth attempt: a static XNOR in the doubler
+
+At slow the doubler's pass-gate XOR passed its output's high level
+through the idle transmission gate and a PMOS pass device; X rose in
+250 ps, the short low phase of CLKD stopped at 0.44 V in one of the two
+phases of each clock period, and with the rail 80 mV low CLKD stopped
+doubling. The XOR is now a static complementary gate, X = XNOR(CKT, DLT),
+two stacked pairs of NMOS at 1.68 um and two of PMOS at 3.36 um, so that
+X swings from rail to rail through no more than two devices in series.
+Tried first on a copy of the extraction of 2b32fd9 (doubling the
+pass-gate XOR and the CLKD driver instead had not helped); DRC and LVS
+stay clean and the area is unchanged (79092 um2).
+
+After an 80 mV step of the rail in normal operation at code 25 (ad hoc
+decks on the extraction of 80f0229), SW first rose after:
+
+| Corner | -40 C | 27 C |
+|---|---|---|
+| tt | 1.76 ns | 1.77 ns |
+| slow | 2.13 ns | 2.01 ns |
+| fast | 1.32 ns | 1.39 ns |
+
+where on 2b32fd9 slow never set SW at either temperature. In test mode
+(FORCE stepped 80 mV at four phases, code 16) SW rose 0.94 to 1.42 ns
+after the step at tt, 0.80 to 1.19 ns at fast and 1.38 to 2.99 ns at slow.
+
+The law by the ramp bench on a clone of 80f0229, V_SW and the filter drop
+in mV:
+
+| Corner | code 0 | code 16 | code 31 |
+|---|---|---|---|
+| tt | 22.6 (drop 16.2) | 32.8 (28.0) | 92.7 (87.0) |
+| slow | 28.1 (9.9) | 36.0 (17.1) | 68.0 (50.4) |
+| fast | 27.4 (16.9) | 38.3 (28.5) | 99.4 (90.4) |
+
+With CLKD swinging fully at slow, the constant line draws more charge
+there and the slow law rises towards the others (code 31 at 68.0 mV
+against 49.0 mV); V_SW stands 18 to 19 mV above the drop at slow, 6 to 10
+mV at tt and 9 to 11 mV at fast.
+
+Results (signoff run of both configurations on a clean clone of 80f0229):
+suppression 3.35 dB at tt and 3.36 dB at fast (met), 1.25 dB at slow;
+trim_landing 15 of 18 samples (three at code 0 read 45.5 to 47.0 mV);
+held_over_temperature 35.0 and 43.5 mV; code law 19.15 to 90.45 mV with a
+top step of 10.55 mV; offset sigma near 12.9 mV over 19 samples; ripple 0
+toggles and loop_settles 0 at every corner; startup 77.5, 54.1 and 92.6 ns
+(met); quiescent 1157.4 uA. The detector configuration passes DRC, LVS and
+its trim at every corner (39.5 to 40.5 mV); far_const_ramp_track is caught
+at every corner, far_ramp_track and timer_to_vdd are not (signoff/pending).
