@@ -101,48 +101,42 @@ specification's rows on the macro, with the detector extracted and the
 array on its schematic; signoff/andecap_detector.toml checks the drawn
 detector (DRC in KLayout and Magic, LVS, extraction) and trims it alone.
 The table gives, for each row, the figure on the extracted detector from
-`signoff run` on a clean clone of ecb5d44 (the circuits and layout of this
-revision; later commits change documents, the pending list and the
-Makefile), beside the
+`signoff run` of both configurations on a clean clone of 80f0229 (the
+circuits and layout of this revision; the commit after it changes only
+the pending list, the design notes and two planted cases' headers),
+beside the extracted figure of the first drawn detector (ecb5d44) and the
 figure of the schematic of the latency revision (with estimated wire
 loads, `bash .ci/run` at 95f9c5c). The limits are the specification's.
+`bash .ci/run` has not been run on this revision.
 
-| Row | Limit | Extracted detector | Schematic (latency revision) | Met |
-|---|---|---|---|---|
-| suppression_typical (tt) | at least 3 dB | 1.29 dB | 4.62 dB | no |
-| suppression (tt, slow, fast) | at least 3 dB | 1.29 dB, no value, 1.34 dB | 4.62, 3.74, 4.11 dB | no |
-| loop_settles | 0 toggles | 0 at tt and fast, no value at slow | 0 | no |
-| trim_landing (18 samples) | 35 to 45 mV | tt 39.0 to 61.0 mV, fast 40.0 to 92.5 mV, slow no threshold | 38.0 to 43.0 mV | no |
-| held_over_temperature | 28 to 52 mV | 48.5 mV at -40 C, 41.0 mV at 105 C | 35.5 and 44.5 mV | yes |
-| code_monotonic | step at least 0 mV | -0.35 mV (code 0 to 1) | 0.50 mV | no |
-| code_span_low | at most 20 mV | 21.15 mV | 18.2 mV | no |
-| code_span_high | at least 75 mV | 141.55 mV | 81.15 mV | yes |
-| code_step | at most 8 mV | 17 mV | 7.45 mV | no |
-| offset_sigma (20 samples) | at most 4 mV | 17.1 mV over 14 samples, 6 gave no value | 16.2 mV | no |
-| untrimmed_mid (stretch) | 25 to 55 mV | 37.0 mV at tt, 96.5 mV at fast, no value at slow | 31, 33, 34 mV | no (stretch) |
-| ripple_immunity | 0 toggles at 15 mV | 0 at tt, no value at slow | 0 | no |
-| quiescent (tt) | at most 400 uA | 815 uA | 391 uA | no |
-| startup | at most 100 ns | 53.5, 500, 80.6 ns at tt, slow, fast | 54, 70, 79 ns | no |
-| model_agreement | at most 1 dB | no model yet | no model yet | no |
-| trim_landing, detector alone | 35 to 45 mV | 40.5 mV at tt, 93.0 mV at fast, slow no threshold | (new row) | no |
+| Row | Limit | Extracted, 80f0229 | Extracted, ecb5d44 | Schematic (latency revision) | Met |
+|---|---|---|---|---|---|
+| suppression_typical (tt) | at least 3 dB | 3.35 dB | 1.29 dB | 4.62 dB | yes |
+| suppression (tt, slow, fast) | at least 3 dB | 3.35, 1.25, 3.36 dB | 1.29 dB, no value, 1.34 dB | 4.62, 3.74, 4.11 dB | no (slow) |
+| loop_settles | 0 toggles | 0 at every corner | 0, no value, 0 | 0 | yes |
+| trim_landing (18 samples) | 35 to 45 mV | 15 land at 39.0 to 40.5 mV; 45.5, 47.0 (fast) and 47.0 mV (slow) at code 0 | tt 39.0 to 61.0, fast 40.0 to 92.5 mV, slow no threshold | 38.0 to 43.0 mV | no |
+| held_over_temperature | 28 to 52 mV | 35.0 and 43.5 mV | 48.5 and 41.0 mV | 35.5 and 44.5 mV | yes |
+| code_monotonic | step at least 0 mV | 0.45 mV | -0.35 mV | 0.50 mV | yes |
+| code_span_low | at most 20 mV | 19.15 mV | 21.15 mV | 18.2 mV | yes |
+| code_span_high | at least 75 mV | 90.45 mV | 141.55 mV | 81.15 mV | yes |
+| code_step | at most 8 mV | 10.55 mV | 17 mV | 7.45 mV | no |
+| offset_sigma (20 samples) | at most 4 mV | no value in sample 17; the other 19 spread 4.5 to 52.0 mV | 17.1 mV over 14 | 16.2 mV | no |
+| ripple_immunity | 0 toggles at 15 mV | 0 at every corner | 0 at tt, no value at slow | 0 | yes |
+| quiescent (tt) | at most 400 uA | 1157.4 uA | 815 uA | 391 uA | no |
+| startup | at most 100 ns | 77.5, 54.1, 92.6 ns | 53.5, 500, 80.6 ns | 54, 70, 79 ns | yes |
+| model_agreement | at most 1 dB | no model yet | no model yet | no model yet | no |
+| trim_landing, detector alone | 35 to 45 mV | 39.5 to 40.5 mV at every corner | 40.5 mV tt, 93.0 mV fast, slow no threshold | (new row) | yes |
 
-The detector alone passes DRC with no error and matches in LVS
-(andecap_detector.toml). Its cell is 194.2 by 395.3 um and its extraction
-holds 3.42 pF of wiring, 0.63 pF of it on nets that switch with the clock,
-where the schematic of the latency revision estimated about 0.1 pF. That
-wiring draws four times the planned current from VFILT, pushes the idle
-current past the row and leaves the extracted ramps little of their clock
-window, so the corners fail (design notes, section 8). Every row that is
-not met stands in `signoff/pending` with its figures, with the parts not
-built yet and the block budgets that stay open.
-`bash .ci/run` on a clean clone of be1b935 with ../shared beside it passed
-(79 Tcl tests, SIGNOFF OPEN for both configurations, exit 0) in 55.9
-minutes and 307 CPU minutes on 8 cores, with the same figures; that is
-over CI's 30-minute aim, because of the codes bench (design notes,
-section 8.6). Of the later commits, bbd1401 changes code without changing
-behaviour (the netlist and each generated cell are read once); it was
-checked by the Tcl tests, an extraction identical to CI's and one trim at
-tt (40.5 mV, as in CI), not by another CI run.
+The detector alone passes DRC with no error and matches in LVS; its cell
+is 194.2 by 407.3 um (79092 um2). Since ecb5d44 the lines' clock, sense
+and output stages and the comparator were sized for the drawn wiring, the
+filter law was solved again, and the doubler's XOR became a static gate
+(design notes, sections 8.7 to 8.9). The slow corner still decides on one
+clock edge in two, and the idle current is nearly three times the row.
+Every row that is not met stands in `signoff/pending` with its figures,
+with the parts not built yet and the block budgets that stay open. The
+layout fault far_const_ramp_track is caught at every corner; the planted
+cases far_ramp_track and timer_to_vdd are not, and are listed there.
 
 ## 4 Trim
 
