@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff layout plots ringing sim crossings pending clean
+.PHONY: check test signoff layout plots ringing sim crossings resonance pending clean
 
 check: test signoff
 
@@ -25,11 +25,25 @@ build/gds/andecap_detector.gds: layout/andecap_detector.tcl
 	test -s build/layout/andecap_detector.gds || { tail -20 build/layout/magic.log; exit 1; }
 	cp build/layout/andecap_detector.gds $@
 
-# The datasheet's layout plot, drawn from the GDS (KLayout's Python module)
+# The datasheet's plots: the layout from the GDS (KLayout's Python module),
+# and the curves, in a venv of their own, from the run folders that
+# "signoff sim signoff/andecap.toml ringing --corner slow",
+# "signoff sim signoff/andecap.toml codes --corner tt" and make resonance
+# leave
 PYTHON_EXE ?= python3
+PLOT_VENV  := build/plotenv
+RING_RUN   := build/signoff/andecap.sim.ringing/spec/ringing/slow
+CODES_RUN  := build/signoff/andecap.sim.codes/spec/codes/tt
 
-plots: layout
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q matplotlib
+
+plots: layout $(PLOT_VENV)/bin/python
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/andecap_detector.gds doc/layout.png
+	$(PLOT_VENV)/bin/python doc/plots.py ring $(RING_RUN) doc/ring.png
+	$(PLOT_VENV)/bin/python doc/plots.py codes $(CODES_RUN) doc/codes.png
+	$(PLOT_VENV)/bin/python doc/plots.py resonance build/resonance/resonance.csv doc/resonance.png
 
 # Every configuration, whole and side by side (each writes only its own
 # build/signoff/NAME); each log is printed when all have ended. The last
@@ -53,6 +67,21 @@ ringing: layout
 # One bench at one corner: make sim BENCH=line CORNER=slow
 sim: layout
 	signoff sim signoff/andecap.toml $(BENCH) --corner $(CORNER)
+
+# Model suppression against resonance frequency and against V_SW at each
+# corner, outside CI. Logs and build/resonance/resonance.csv, which the
+# datasheet's plot is drawn from.
+RESONANCE_DIR := build/signoff/andecap.sim.resonance/spec/resonance
+
+resonance: layout
+	@mkdir -p build/resonance; \
+	echo "corner,sweep,f_mhz,vsw_mv,code,pp_passive_mv,pp_active_mv,suppression_db" > build/resonance/resonance.csv; \
+	for corner in tt slow fast; do \
+	    signoff sim signoff/andecap.toml resonance --corner $$corner > build/resonance/$$corner.log 2>&1 \
+	        || { tail -5 build/resonance/$$corner.log; exit 1; }; \
+	    tail -n +2 $(RESONANCE_DIR)/$$corner/resonance.csv >> build/resonance/resonance.csv; \
+	    grep -E '^(resonance|threshold) ' $(RESONANCE_DIR)/$$corner/command.log; \
+	done
 
 # Block benches at the corner crossings, outside CI. Logs in build/crossings.
 CROSSING_CORNERS := slow_high fast_low fast_rc_high slow_rc_low

@@ -1,19 +1,22 @@
 # ----------------------------------------------------------------------------
-# codes.tcl  V_SW at every code, to 0.05 mV
+# codes.tcl  V_SW at every code, to 0.1 mV
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. tcl andecap.tcl]
 
+# The codes are read upward, each settling from the level that the code
+# below left. A coarse sweep starts 1 mV short of the code below, and the
+# fine one 1 mV short of the coarse result.
 macro::main {
     set values {}
+    set start  ""
     for {set code 0} {$code <= 31} {incr code} {
-
-        # Coarse sweep, then 0.05 mV steps from 1 mV short of its result
-        set coarse [sweep::threshold coarse$code $code ""]
-        set start  [expr {max(0.0, [dict get $coarse vsw_mv] - 1.0)}]
-        set fine   [sweep::threshold fine$code $code "" 0.05 $start 30]
+        set coarse [sweep::threshold coarse$code $code "" 0.5 $start]
+        set begin  [expr {max(0.0, round(10 * ([dict get $coarse vsw_mv] - 1.0)) / 10.0)}]
+        set fine   [sweep::threshold fine$code $code "" 0.1 $begin 15]
         set vsw    [dict get $fine vsw_mv]
         lappend values $vsw
+        set start  [expr {max(0.0, round(2 * ($vsw - 1.0)) / 2.0)}]
 
         # Trip against the filter drop at rest, their difference is the offset
         set drop [dict get $fine vfilt_drop_mv]

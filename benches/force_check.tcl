@@ -13,11 +13,11 @@ set searches 7
 # set (or in the whole window when it never did).
 proc droop_run {tag code depth_mv} {
     global edge window
-    set t0   [sweep::hold_time $code]
+    lassign [sweep::settle $code ""] start_mv t0
     set t1   [expr {$t0 + $edge}]
     set tend [expr {$t0 + $window}]
     set low  [expr {$macro::vdd - $depth_mv / 1000.0}]
-    set circuit "[macro::supply {} {} [list 0 $macro::vdd $t0 $macro::vdd $t1 $low]]\n[macro::pins $code 0 {}]"
+    set circuit "[macro::supply {} {} [list 0 $macro::vdd $t0 $macro::vdd $t1 $low]]\n[macro::pins $code 0 {} $start_mv]"
     set half [expr {$macro::vdd / 2}]
     set control "let droop = v(xmac.xdet.vfilt) - v(vdd)\n"
     append control "meas tran rest find droop at=$t0\n"
@@ -36,7 +36,7 @@ proc droop_run {tag code depth_mv} {
 }
 
 macro::main {
-    set trimmed [trim::search {sweep::probe 27} 40.0]
+    set trimmed [sweep::trimmed]
     set code    [dict get $trimmed code]
     set force   [dict get $trimmed vsw_mv]
     puts "trimmed at 27 C: code $code, $force mV through FORCE"

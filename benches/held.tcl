@@ -5,12 +5,13 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl andecap.tcl]
 
 macro::main {
-    set trimmed [trim::search {sweep::probe 27} 40.0]
+    set trimmed [sweep::trimmed]
     set code    [dict get $trimmed code]
     puts "trimmed at 27 C: code $code, [dict get $trimmed vsw_mv] mV"
 
-    # Header temperature
-    set record [sweep::threshold held $code ""]
+    # Header temperature, from 10 mV short of the 27 C reading
+    set start  [expr {max(0.0, round(2 * ([dict get $trimmed vsw_mv] - 10.0)) / 2.0)}]
+    set record [sweep::threshold held $code "" 0.5 $start]
     macro::figure vsw_mv [dict get $record vsw_mv]
     macro::figure code $code %d
 }

@@ -12,8 +12,26 @@ macro::main {
     set sweep::latch_nodes [list \
         latch_a [macro::detector_node xcomp.set_a_n] \
         latch_b [macro::detector_node xcomp.set_b_n]]
-    set record [sweep::threshold mid 16 ""]
     set level  [expr {$macro::vdd / 2.0}]
+
+    # A latch may decide before SW sets, so a sweep whose first step finds
+    # either latch set is repeated from 10 mV nearer VDD.
+    set start ""
+    for {set attempt 0} {$attempt <= $sweep::restarts} {incr attempt} {
+        set record [sweep::threshold mid$attempt 16 "" 0.5 $start]
+        set early {}
+        foreach name {latch_a latch_b} {
+            if {[lindex [dict get $record latches $name] 0] > $level} {
+                lappend early $name
+            }
+        }
+        set first [lindex [dict get $record offsets] 0]
+        if {[llength $early] == 0 || $first <= 0} {
+            break
+        }
+        puts "[join $early {, }] set at the first step, $first mV"
+        set start [expr {max(0.0, $first - 10.0)}]
+    }
     set thresholds {}
     foreach name {latch_a latch_b} {
         # A latch that never sets in the sweep leaves SW to the other one,

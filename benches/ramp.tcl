@@ -22,7 +22,8 @@ set ramp_rate  1e6      ;# V/s, 1 mV/ns
 macro::main {
     foreach code {0 16 31} {
         set vdd   $macro::vdd
-        set hold  [expr {max([sweep::hold_time $code], 150e-9)}]
+        lassign [sweep::settle $code 27] start_mv hold
+        set hold  [expr {max($hold, 150e-9)}]
         set t_end [expr {$hold + $ramp_depth / $ramp_rate}]
         set pwl   [list 0 $vdd $hold $vdd $t_end [expr {$vdd - $ramp_depth}]]
 
@@ -36,7 +37,7 @@ macro::main {
         append control "  meas tran t_rise when v(sw)=$half rise=1 from=$hold\n"
         append control "end\n"
 
-        set circuit [macro::supply ""]\n[macro::pins $code 1 [join $pwl]]
+        set circuit [macro::supply ""]\n[macro::pins $code 1 [join $pwl] $start_mv]
         set deck [macro::deck "andecap FORCE ramp, code $code" 27 $circuit \
             [expr {$t_end + 5e-9}] $sweep::max_step {v(sw) v(vdd) v(xmac.xdet.vfilt)} $control]
         set results [ngspice::run [file join $macro::dir ramp$code] ramp $deck]

@@ -4,36 +4,22 @@
 
 source [file join [file dirname [file normalize [info script]]] .. tcl andecap.tcl]
 
-# Windows after the step
+# Windows after the step. The rail's extremes fall in the first ring
+# periods, so only the first phase runs the whole window, which also holds
+# the late toggles; the other phases run the short one.
 set window     400e-9
+set short      80e-9
 set late_from  300e-9
 set decision   1e-9
 
-# Step phases over one clock period, and the droop at which the latency
-# is timed
-set phases     8
+# Droop at which the latency is timed
 set droop_mv   40.0
-
-# One ring on the bench network, returning its waveform
-proc ring_run {tag circuit t_step title vectors {lets ""} {saves ""}} {
-    global window
-    set t_stop [expr {$t_step + $window}]
-    set data   [file join $macro::dir $tag wave.txt]
-    set control ""
-    if {$lets ne ""} {
-        append control $lets \n
-    }
-    append control "wrdata $data [join $vectors]"
-    set deck [macro::deck $title "" $circuit $t_stop $sweep::max_step [concat $vectors $saves] $control]
-    ngspice::run [file join $macro::dir $tag] ring $deck
-    return [ngspice::read_wrdata $data [expr {[llength $vectors] + 1}]]
-}
 
 # Crossing of the droop level to the link at half its first peak, and the
 # recovery to the link back under half, or empty strings
-proc latency {times rail link t_step} {
-    global droop_mv window
-    set t_end [expr {$t_step + $window}]
+proc latency {times rail link t_step length} {
+    global droop_mv
+    set t_end [expr {$t_step + $length}]
     set level [expr {[ring::interpolate $times $rail $t_step] - $droop_mv / 1000.0}]
     set result [dict create set "" release ""]
     set t_cross [ring::first_crossing $times $rail $t_step $t_end $level fall]
@@ -60,43 +46,48 @@ proc latency {times rail link t_step} {
 }
 
 macro::main {
-    set trimmed [trim::search {sweep::probe 27} 40.0]
+    set trimmed [sweep::trimmed]
     set code    [dict get $trimmed code]
     puts "trimmed at 27 C: code $code, [dict get $trimmed vsw_mv] mV"
 
     # Passive reference
-    set t_passive 10e-9
-    set wave [ring_run passive "[macro::supply $t_passive]\n[macro::passive]" \
-        $t_passive "passive 200 pF ring" {v(vdd)}]
+    set wave [phases::passive $window]
+    set t_passive $phases::t_passive
     set passive_times  [dict get $wave time]
     set passive_values [dict get $wave v(vdd)]
     set pp_passive [ring::peak_to_peak $passive_times $passive_values \
         $t_passive [expr {$t_passive + $window}]]
     puts [format "passive: %.2f mV" [expr {1000 * $pp_passive}]]
 
-    # Active rings after the filter has settled, stepped at even phases of
-    # one clock period
-    set settle [sweep::hold_time $code]
+    # Active rings stepped at even phases of one clock period. The first
+    # starts from the code's level at 27 C and settles at the corner's own
+    # temperature, whose level before the step the others start from.
     set level  [expr {$macro::vdd / 2.0}]
-    set period [macro::value $macro::clock_t]
     set results {}
-    for {set phase 0} {$phase < $phases} {incr phase} {
-        set t_step  [expr {$settle + $phase * $period / $phases}]
-        set circuit "[macro::supply $t_step]\n[macro::pins $code 0 {}]"
-        set wave [ring_run phase$phase $circuit $t_step "active ring, phase $phase" \
-            {v(vdd) v(sw) link} "let link = [macro::link_current]" [macro::link_saves]]
+    for {set phase 0} {$phase < $phases::count} {incr phase} {
+        set length [expr {$phase == 0 ? $window : $short}]
+        set wave   [phases::active $code $phase $length]
+        set t_step [dict get $wave t_step]
         set times  [dict get $wave time]
         set rail   [dict get $wave v(vdd)]
         set sw     [dict get $wave v(sw)]
+        set t_end  [expr {$t_step + $length}]
 
-        set pp [ring::peak_to_peak $times $rail $t_step [expr {$t_step + $window}]]
-        set late [ring::toggles $times $sw [expr {$t_step + $late_from}] \
-            [expr {$t_step + $window}] $level]
-        set timing [latency $times $rail [dict get $wave link] $t_step]
+        set pp [ring::peak_to_peak $times $rail $t_step $t_end]
+        if {$phase == 0} {
+            set late [ring::toggles $times $sw [expr {$t_step + $late_from}] $t_end $level]
+            set early [ring::peak_to_peak $times $rail $t_step [expr {$t_step + $short}]]
+            puts [format "phase 0: %.2f mV over %.0f ns, %.2f mV over the first %.0f ns, %d late toggles" \
+                [expr {1000 * $pp}] [expr {1e9 * $window}] [expr {1000 * $early}] [expr {1e9 * $short}] $late]
+            set rest_mv [expr {1000 * ([ring::interpolate $times $rail $t_step]
+                - [ring::interpolate $times [dict get $wave vfilt] $t_step])}]
+            sweep::resume $code "" $rest_mv
+        }
+        set timing [latency $times $rail [dict get $wave link] $t_step $length]
 
         # Rail step across the first decision, against the passive ring at
         # the same time after the step
-        set first [ring::first_crossing $times $sw $t_step [expr {$t_step + $window}] $level]
+        set first [ring::first_crossing $times $sw $t_step $t_end $level]
         if {$first eq ""} {
             set step_mv 0.0
         } else {
@@ -114,26 +105,22 @@ macro::main {
             set value [dict get $timing $edge]
             lappend shown [expr {$value eq "" ? "none" : [format "%.2f ns" [expr {1e9 * $value}]]}]
         }
-        puts [format "phase %d: %.2f mV, %.2f dB, %d late toggles, first SW %.2f ns after step, rail step %.1f mV, latency set %s, release %s" \
-            $phase [expr {1000 * $pp}] $db $late \
+        puts [format "phase %d: %.2f mV, %.2f dB, first SW %.2f ns after step, rail step %.1f mV, latency set %s, release %s" \
+            $phase [expr {1000 * $pp}] $db \
             [expr {$first eq "" ? -1 : 1e9 * ($first - $t_step)}] $step_mv {*}$shown]
-        lappend results [list $db $pp $late $step_mv $timing]
+        lappend results [list $db $pp $step_mv $timing]
     }
 
     # Worst phase
     set worst [lindex [lsort -real -index 0 $results] 0]
-    set late_max 0
-    foreach result $results {
-        set late_max [expr {max($late_max, [lindex $result 2])}]
-    }
     macro::figure suppression_db [ring::worst [lmap result $results {lindex $result 0}]]
-    macro::figure late_toggles $late_max %d
+    macro::figure late_toggles $late %d
     macro::figure code $code %d
     macro::figure pp_passive_mv [expr {1000 * $pp_passive}] %.2f
     macro::figure pp_active_mv [expr {1000 * [lindex $worst 1]}] %.2f
-    macro::figure step_mv [lindex $worst 3] %.2f
+    macro::figure step_mv [lindex $worst 2] %.2f
     foreach edge {set release} {
-        set value [dict get [lindex $worst 4] $edge]
+        set value [dict get [lindex $worst 3] $edge]
         if {$value eq ""} {
             puts "worst phase: no $edge latency, the link did not act"
         } else {

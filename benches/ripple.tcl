@@ -23,13 +23,13 @@ proc ripple_run {tag circuit t_stop vectors} {
 }
 
 # Macro on the bench network with the ripple from the end of the hold
-proc active_circuit {code amplitude_mv settle} {
+proc active_circuit {code amplitude_mv settle start_mv} {
     global frequency
-    return "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {}]"
+    return "[macro::supply {} [list ${amplitude_mv}m $frequency $settle]]\n[macro::pins $code 0 {} $start_mv]"
 }
 
 macro::main {
-    set trimmed [trim::search {sweep::probe 27} 40.0]
+    set trimmed [sweep::trimmed]
     set code    [dict get $trimmed code]
     puts "trimmed at 27 C: code $code, [dict get $trimmed vsw_mv] mV"
 
@@ -40,16 +40,18 @@ macro::main {
     set amplitude_mv [expr {$target_mv / $gain}]
     puts [format "rail gain %.2f, regulator amplitude %.3f mV" $gain $amplitude_mv]
 
-    # Active macro, ripple from the end of the filter hold
-    set settle [sweep::hold_time $code]
+    # Active macro, ripple from the end of the filter hold. The first run
+    # only scales the regulator, so it ends 100 ns earlier, when the tank's
+    # start (24 ns time constant) has died away.
+    lassign [sweep::settle $code ""] start_mv settle
     set t_stop [expr {$settle + $duration}]
-    set circuit [active_circuit $code $amplitude_mv $settle]
-    lassign [ripple_run active $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
+    set circuit [active_circuit $code $amplitude_mv $settle $start_mv]
+    lassign [ripple_run active $circuit [expr {$t_stop - 100e-9}] {v(vdd) v(sw)}] rail_mv data
 
     # The active array damps the tank more than the passive one, so the
     # regulator amplitude is scaled once more to bring the rail to 15 mV.
     set amplitude_mv [expr {$amplitude_mv * $target_mv / $rail_mv}]
-    set circuit [active_circuit $code $amplitude_mv $settle]
+    set circuit [active_circuit $code $amplitude_mv $settle $start_mv]
     lassign [ripple_run active2 $circuit $t_stop {v(vdd) v(sw)}] rail_mv data
     puts [format "regulator amplitude %.3f mV for the active macro" $amplitude_mv]
     set wave [ngspice::read_wrdata $data 3]

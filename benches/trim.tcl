@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] .. tcl andecap.t
 macro::arguments $argv trim.tcl
 
 macro::main {
-    set trimmed [trim::search {sweep::probe 27} 40.0]
+    set trimmed [sweep::trimmed]
     foreach probe [dict get $trimmed probes] {
         puts "probe code [lindex $probe 0]: [lindex $probe 1] mV"
     }

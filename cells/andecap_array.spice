@@ -77,7 +77,7 @@ XGLK  B1      GL      B1   VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 p
 XGLL  B1      GL      B1   VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Cancels most of the rest of that step, because E3 falls as X rises
-XGLK  GL      E3      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCGL  GL      E3      sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ----------------------------------------------------------------------------
 * Bias

@@ -39,7 +39,7 @@ The faults of the first review are listed below.
      - Series link S3 rate-limited to about 30 mA at slow, so one decision
        moves only part of the charge and the detector ends the dump.
      - ``array`` bench (rail step per decision, peak-to-peak against delay)
-       and ``ringing`` (rail step across the first decision). See 7.
+       and ``ringing`` (rail step across the first decision). See 8.
    * - DR2
      - An unlimited return to parallel droops the rail by 65 to 130 mV and
        retriggers the detector every 10 to 15 ns.
@@ -47,14 +47,14 @@ The faults of the first review are listed below.
      - Current-limited refill, then S1 and S2 ramped on slowly once each
        half is sensed full.
      - ``array`` (return droop after one pulse), ``ringing`` (late_toggles).
-       See 7.
+       See 8.
    * - DR3
      - With the pull-up referenced to the line's own supply, the line
        follows VDD by under 0.6 ps/mV, possibly with the wrong sign.
      - serious
      - Pull-up starved by pfet_01v8_lvt at VBP from a replica diode on
        VFILT, pull-down starved at VBN.
-     - ``line`` bench at tt, slow and fast. See 7.
+     - ``line`` bench at tt, slow and fast. See 8.
    * - DR4
      - A latency window of 2.5 to 4.5 ns lands the dump up to 1.2 ns late.
      - serious
@@ -79,15 +79,16 @@ The faults of the first review are listed below.
      - Equal MIM decoupling after each line's supply select, and a 10 ohm
        FORCE source in every bench.
      - ``force_check`` (trim against a droop through the package in
-       operation). See 7.
+       operation). See 8.
    * - DR8
      - 0.5 mV FORCE steps cannot resolve the lowest code steps, and a
        0.5 mV sweep of every code is too long.
      - moderate
-     - The ``codes`` bench refines each threshold in 0.05 mV steps over the
-       last 0.5 mV.
+     - The ``codes`` bench refines each threshold in 0.1 mV steps from 1 mV
+       short of its 0.5 mV read (0.05 mV steps before the run's cost was
+       cut, DR26; the rows need monotonic steps and 8 mV).
      - ``codes``, and ``timestep`` (codes 0 and 1 at two time steps).
-       See 7.
+       See 8.
    * - DR9
      - At ss, 1.62 V and -40 C both ends of S3 sit near mid-rail, where a
        standard-threshold switch barely conducts.
@@ -186,7 +187,7 @@ listed below.
      - Lines of 0.5 ns at 0.35 V of overdrive fall below 1.5 ps/mV.
      - moderate
      - Replica at about 0.3 V of overdrive and lines of 0.54 to 0.93 ns.
-     - ``line`` at three corners. See 7.
+     - ``line`` at three corners. See 8.
    * - R3.6
      - A fixed 115 ns hold is five time constants only near code 22. At the
        top code the threshold reads up to 4 mV low.
@@ -304,7 +305,7 @@ description of the change. The findings are listed below.
      - A shared starving device of 64 um2 per line was tried and dropped,
        because its larger drain slowed the ramps past the narrow pulse
        (traverse 405 and 516 ps at tt). Not fixed.
-     - ``offset`` over 20 samples, row offset_sigma (section 7).
+     - ``offset`` over 20 samples, row offset_sigma (section 8).
    * - R4.2
      - The two half-lines have their own starving devices, so the two
        latches' thresholds differ. A read that always follows one latch
@@ -324,7 +325,7 @@ description of the change. The findings are listed below.
        at slow). A delayed reset was tried and dropped, because it left
        no time to clear the falling half-line in the narrow pulse.
      - ``detector`` sets SW at every corner and crossing, ``ringing``
-       at slow (section 7).
+       at slow (section 8).
    * - R4.4
      - The limiter's threshold rises with B1 through the body effect, so
        the link current falls during a dump and only its start is
@@ -334,12 +335,42 @@ description of the change. The findings are listed below.
        the next stage must take the link current against B1.
      - ``ringing`` at three corners.
 
-7 Results
+7 Review of the sign-off cost
+=============================
+
+The revised plan after the first drawing was reviewed in the same way. Its
+faults DR21 to DR25 concern the detector's next revision and are listed
+with it. DR26 concerns the sign-off run as it stands and is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - DR26
+     - A threshold read costs about a CPU minute on the extraction, so the
+       trims alone (18 samples, the detector's own and seven more in other
+       benches, six or seven sweeps each) exceed the run's budget of 160
+       CPU minutes.
+     - moderate
+     - During the code search each sweep covers 37 to 43 mV and ends at
+       SW's first rise, the hold after a code change lasts as long as that
+       change needs (at least 30 ns), the code law is read to 0.1 mV, and
+       seven of the eight ringing phases end 80 ns after the step.
+     - CPU minutes of every bench at every corner from a whole run, and
+       ``.ci/run`` pinned to two cores (design notes, section 9).
+
+8 Results
 =========
 
 The results of the runs named above are listed below. Every figure comes
-from the schematic. DR1 to R3.7 were run on the first cut, DR12 to R4.4 on
-the latency revision.
+from the schematic, except the last runs of DR7, DR8, DR20 and DR26,
+which are on the extracted detector at 759b656 and say so. DR1 to R3.7
+were run on the first cut, DR12 to R4.4 on the latency revision.
 
 .. list-table::
    :header-rows: 1
@@ -436,16 +467,34 @@ the latency revision.
        cores for the whole run, the codes bench alone about 31 minutes.
        With the detector extracted (design notes, section 8.6): 257 CPU
        minutes and 56.2 minutes for the macro's configuration, 31.7 CPU
-       minutes and 27.8 minutes for the detector's, side by side.
-     - Measured. Over CI's 30-minute aim.
+       minutes and 27.8 minutes for the detector's, side by side. After
+       the cut of DR26 (design notes, section 9): 104.7 CPU minutes of
+       ngspice for both configurations.
+     - Measured. Over CI's 30-minute aim on 8 cores before the cut; within
+       the run's budget of 160 CPU minutes after it.
    * - DR7
      - ``force_check`` at tt: FORCE read 39.5 mV, a droop in operation of
        39.6 mV leaves SW low and one of 40.7 mV sets it.
-     - Held, 0.6 mV apart.
+     - Held on the schematic, 0.6 mV apart. On the extracted detector
+       (``force_check`` at tt at 759b656) FORCE reads 40.0 mV at code 21,
+       a droop in operation of 42.36 mV leaves SW low and one of 43.19 mV
+       sets it: the read through FORCE lies 2.4 to 3.2 mV below the
+       threshold in operation. Measured; no row judges it.
    * - DR8
      - ``timestep`` at tt: codes 0 and 1 move by 0.05 and 0 mV from a 20
        to a 10 ps step, and their step reads 0.50 and 0.55 mV.
-     - Held at 20 ps. At 100 ps the reads were wrong by several mV.
+     - Held at 20 ps. At 100 ps the reads were wrong by several mV. On the
+       extracted detector (``timestep`` at tt at 759b656) codes 0 and 1
+       move by -0.05 and +0.10 mV, one 0.1 mV read step, and their step
+       reads 0.40 and 0.55 mV; held at 20 ps.
+   * - DR26
+     - ``bash .ci/run`` on two cores (``taskset -c 0,1``) on a clean clone
+       of 759b656: 55.6 minutes and 106.2 CPU minutes, 104.7 of them in
+       ngspice (285.7 CPU minutes at a677eb6); the largest bench at one
+       corner is offset at tt, 15.6 CPU minutes. ``repeat`` at tt at
+       759b656: 0.08 mV spread against 0.3 mV.
+     - Held. Every row's definition, corner, sample and limit is as
+       before.
    * - R4.1 to R4.4
      - See section 6.
      - R4.1 and R4.4 stay open.

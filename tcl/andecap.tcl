@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 set here [file dirname [file normalize [info script]]]
-foreach file {ngspice ring threshold trim macro sweep} {
+foreach file {ngspice ring threshold trim macro sweep phases} {
     source [file join $here $file.tcl]
 }
 unset here file

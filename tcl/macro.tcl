@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 namespace eval macro {
+    namespace import ::check::number
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Bench network
@@ -138,7 +139,7 @@ proc macro::supply {t_step {ripple ""} {regulator ""}} {
 }
 
 # Clock, bias, code, test and force pins through source impedances
-proc macro::pins {code test force_pwl} {
+proc macro::pins {code test force_pwl level_mv} {
     variable clock_t
     variable clock_edge
     variable clock_r
@@ -177,11 +178,10 @@ proc macro::pins {code test force_pwl} {
     # The operating point is found with the clock still, where the filter
     # carries only its static current and the threshold sits near zero, so
     # the first decisions would set SW and start a dump and a 100 ns refill.
-    # VFILT starts at the level that the code law expects with the clock
-    # running, as after a long run, and every bench still waits five filter
-    # time constants before it measures.
-    set drop [expr {[sweep::drop_mv $code] / 1000.0}]
-    lappend lines ".ic v(xmac.xdet.vfilt)=\{vdd-$drop\}"
+    # VFILT starts at level_mv below VDD, its running level with the clock
+    # (as after a long run) or the level that the last code left.
+    number "macro start level" $level_mv
+    lappend lines ".ic v(xmac.xdet.vfilt)=\{vdd-[expr {$level_mv / 1000.0}]\}"
 
     return [join $lines \n]
 }
@@ -198,19 +198,19 @@ proc macro::passive {} {
 }
 
 # Current through the array's series link, as an expression of the saved
-# device currents
-proc macro::link_saves {} {
+# device currents of the array instance at path
+proc macro::link_saves {{path xmac.xarr}} {
     variable link_fingers
     variable link_model
     set saves {}
     foreach finger $link_fingers {
-        lappend saves "@m.xmac.xarr.xl$finger.m$link_model\[id\]"
+        lappend saves "@m.$path.xl$finger.m$link_model\[id\]"
     }
     return $saves
 }
 
-proc macro::link_current {} {
-    return [join [link_saves] " + "]
+proc macro::link_current {{path xmac.xarr}} {
+    return [join [link_saves $path] " + "]
 }
 
 proc macro::value {text} {
@@ -229,8 +229,8 @@ proc macro::value {text} {
 # ----------------------------------------------------------------------------
 
 # circuit is the body between the includes and .control; control holds the
-# commands after the transient.
-proc macro::deck {title temp circuit t_stop t_max saves control} {
+# commands after the transient, and setup those before it.
+proc macro::deck {title temp circuit t_stop t_max saves control {setup ""}} {
     set deck "* $title\n"
     append deck [include_lines $temp] \n\n
     append deck $circuit \n\n
@@ -238,6 +238,9 @@ proc macro::deck {title temp circuit t_stop t_max saves control} {
     append deck "set num_threads=1\n"
     append deck "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
     append deck "save [join $saves]\n"
+    if {$setup ne ""} {
+        append deck $setup \n
+    }
     append deck "tran 2p $t_stop 0 $t_max\n"
     append deck $control \n
     append deck ".endc\n.end\n"

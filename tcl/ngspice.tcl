@@ -26,7 +26,9 @@ namespace eval ngspice {
 # Batch run
 # ----------------------------------------------------------------------------
 
-proc ngspice::run {dir name deck {timeout_s 1800}} {
+# With stops set, a transient ended by the deck's own "stop when" is a
+# good run: ngspice then reports the pause as an interruption.
+proc ngspice::run {dir name deck {timeout_s 1800} {stops 0}} {
     variable error_patterns
 
     # Arguments
@@ -40,6 +42,9 @@ proc ngspice::run {dir name deck {timeout_s 1800}} {
         error "ngspice::run: empty deck for $name"
     }
     number "ngspice::run timeout" $timeout_s
+    if {$stops ni {0 1}} {
+        error "ngspice::run: bad stops flag \"$stops\""
+    }
     if {$timeout_s <= 0} {
         error "ngspice::run: timeout must be positive, got $timeout_s"
     }
@@ -87,8 +92,30 @@ proc ngspice::run {dir name deck {timeout_s 1800}} {
     set file [open $log r]
     set lines [split [read $file] \n]
     close $file
+    # The pause is reported by the next doAnalyses line, which at times
+    # names the Newton iteration that it cut short instead.
+    set pause_lines {}
+    if {$stops} {
+        set index [lsearch -regexp $lines {^\s*\d+\s*:\s*condition met: stop\y}]
+        if {$index >= 0} {
+            foreach pattern {{^\s*doAnalyses:} {^\s*tran simulation interrupted\s*$}} {
+                incr index
+                while {$index < [llength $lines] && [string trim [lindex $lines $index]] eq ""} {
+                    incr index
+                }
+                if {[regexp -- $pattern [lindex $lines $index]]} {
+                    lappend pause_lines $index
+                }
+            }
+        }
+    }
     set offending {}
+    set number -1
     foreach line $lines {
+        incr number
+        if {$number in $pause_lines} {
+            continue
+        }
         foreach pattern $error_patterns {
             if {[regexp -- $pattern $line]} {
                 lappend offending "  [string trim $line]"

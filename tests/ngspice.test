@@ -62,6 +62,33 @@ test ngspice-1.4 {empty deck fails} -body {
     ngspice::run [file join $cases run_empty] empty {}
 } -returnCodes error -match glob -result {*empty deck*}
 
+# The node passes 1.0 V at 1.10 ns (1.5 * (1 - exp(-t / 1 ns))), where the
+# deck's own breakpoint ends the transient
+set stopped [string map [list "tran 1p 5n" "stop when v(mid) > 1.0\ntran 1p 5n" \
+    "meas tran vmid find v(mid) at=5n" "let tend = time\[length(time) - 1\]\necho \"tend = \$&tend\""] \
+    $divider]
+
+test ngspice-1.5 {a run ended by its own stop} -body {
+    set dir [file join $cases run_stopped]
+    set results [ngspice::run $dir stopped [string map [list RUN_DIR $dir] $stopped] 60 1]
+    list [format %.2f [expr {1e9 * [dict get $results tau]}]] [format %.2f [expr {1e9 * [dict get $results tend]}]]
+} -result {1.00 1.10}
+
+test ngspice-1.6 {a stop not asked for fails} -body {
+    set dir [file join $cases run_stopped]
+    ngspice::run $dir stopped [string map [list RUN_DIR $dir] $stopped]
+} -returnCodes error -match glob -result {*ngspice stopped failed*interrupted*}
+
+test ngspice-1.7 {a run that stops without its breakpoint fails} -body {
+    set dir [file join $cases run_unstopped]
+    set deck [string map [list RUN_DIR $dir "tran 1p 5n" "tran 1p 5n\necho \"tran simulation interrupted\""] $divider]
+    ngspice::run $dir unstopped $deck 60 1
+} -returnCodes error -match glob -result {*ngspice unstopped failed*interrupted*}
+
+test ngspice-1.8 {bad stops flag fails} -body {
+    ngspice::run [file join $cases run_flag] flag $divider 60 yes
+} -returnCodes error -match glob -result {*bad stops flag*}
+
 # ----------------------------------------------------------------------------
 # Waveform reader
 # ----------------------------------------------------------------------------

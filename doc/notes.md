@@ -5,7 +5,8 @@ ringing runs, the threshold reads and each design failure met, with its
 cause and fix. Every figure of sections 1 to 7 comes from the schematic of
 the latency revision, with its estimated wire loads, and names its run;
 section 8 holds the drawn detector, with figures from its extraction and
-from the schematic as it now stands, each marked so.
+from the schematic as it now stands, each marked so, and section 9 the
+cost of the sign-off run, measured on the extraction.
 `signoff sim signoff/andecap.toml BENCH --corner C` is written as BENCH/C,
 and the crossings of `make crossings` as BENCH/CROSSING. Unless noted, the
 runs are of the circuit of record at the commit that adds these notes.
@@ -446,7 +447,8 @@ outwards. No path is searched. The matching that the detector rests on:
 - The bank is one row of 4.2 um units, binary weighted, with a dummy unit
   (all terminals on VDD) at each end.
 
-The cell measures 194.2 by 395.3 um (0.077 mm2), of which the MIM
+The first drawing measured 194.2 by 395.3 um (0.077 mm2), and the present
+one 194.2 by 407.3 um (section 8.8), of which the MIM
 capacitors take the upper 55 %. Signoff's pex item (signoff run on
 signoff/andecap_detector.toml) extracts 3.42 pF of wiring, of which 2.16 pF
 sits on VFILT (mostly the plates of its own capacitor) and 0.63 pF on the
@@ -843,3 +845,421 @@ toggles and loop_settles 0 at every corner; startup 77.5, 54.1 and 92.6 ns
 (met); quiescent 1157.4 uA. The detector configuration passes DRC, LVS and
 its trim at every corner (39.5 to 40.5 mV); far_const_ramp_track is caught
 at every corner, far_ramp_track and timer_to_vdd are not (signoff/pending).
+
+## 9 Sign-off run cost
+
+The whole sign-off run of both configurations took about 286 CPU minutes,
+more than a two-core machine gives in CI's time. Architecture, section 4,
+sets the budget at 160 CPU minutes for both configurations, with no bench
+above 20 CPU minutes at one corner (DR26).
+
+### 9.1 Method
+
+Every ngspice run of `bash .ci/run` was timed by `/usr/bin/time` through a
+wrapper early on PATH, outside the repository, that appends the user and
+system seconds, the run folder and the command line of each run to a log.
+A short script sums the CPU minutes by configuration, bench and corner
+from the run folder (build/signoff/CONFIG/spec/BENCH/CORNER/...); a
+planted fault's runs are counted under the fault. DRC, LVS, extraction and
+the Tcl tests take under 2 CPU minutes in all and are not in the tables.
+
+### 9.2 Before
+
+`bash .ci/run` on a clean clone of a677eb6, both configurations side by
+side on 8 cores: 285.7 CPU minutes (the macro's configuration 238.5 in
+63.3 minutes, the detector's 47.2 in 21.1 minutes), 283.8 of them in
+ngspice. CPU minutes of ngspice:
+
+| Configuration | Bench | tt | slow | fast | All | Runs |
+|---|---|---|---|---|---|---|
+| macro | trim (18 samples) | 32.9 | 25.5 | 33.2 | 91.6 | 138 |
+| macro | ringing | 14.4 | 13.7 | 14.3 | 42.3 | |
+| macro | codes | 34.0 | | | 34.0 | 64 |
+| macro | offset (20 samples and the three corners) | 21.4 | 0.8 | 0.8 | 23.0 | |
+| macro | ripple | 5.4 | 5.0 | 5.4 | 15.7 | |
+| macro | startup | 4.1 | 3.8 | 4.1 | 12.0 | |
+| macro | held (-40 and 105 C) | 8.1 | | | 8.1 | |
+| macro | idle | 0.7 | | | 0.7 | |
+| macro | fault timer_to_vdd (startup) | 3.4 | 3.3 | 3.5 | 10.2 | |
+| detector | trim | 2.5 | 2.4 | 2.6 | 7.5 | |
+| detector | fault far_const_ramp_track (trim) | 8.7 | 7.3 | 11.8 | 27.9 | 58 |
+| detector | fault far_ramp_track (trim) | 4.1 | 2.8 | 3.9 | 10.8 | |
+
+Two benches were over 20 CPU minutes at one corner (codes and trim at tt
+and fast), and the trims made a third of the run. Every trim ran six or
+seven full sweeps, each after FORCE had been held at VDD for five filter
+time constants, at least 60 ns; a threshold read on the extraction cost
+about a CPU minute. An ngspice run costs 5 to 7 s to start and about 0.2 s
+of CPU per simulated ns on the extracted detector.
+
+### 9.3 What changed
+
+No row's definition, corner, sample or limit changed, and the circuits
+did not change; only the benches and the Tcl around them.
+
+- The code search reads whether V_SW lies above or below 40 mV, so each of
+  its sweeps covers 37 to 43 mV in the specification's 0.5 mV steps and
+  ends at SW's first rise. A code whose reading is needed outside that
+  window (the last code and the next one up, if the window did not find
+  them) is read in full from 10 mV short of its prediction.
+- After a code change FORCE is held at VDD while VFILT settles from the
+  level that the previous code left, for as long as that change needs:
+  1.5 times the new code's filter time constant times ln(dV / 0.1 mV), at
+  least 30 ns (item 36), in whole clock periods.
+- Every bench that needs the trimmed macro (held, ringing, ripple,
+  force_check) takes the code from the trim it runs and starts its decks
+  from that code's running level, read at the end of the last hold.
+- In the ringing bench phase 0 runs to 400 ns after the step and gives the
+  late toggles; the other seven phases end 80 ns after the step, where the
+  rail's extremes have passed. Phase 0 prints its peak-to-peak over both
+  lengths: 109.40, 145.21 and 123.34 mV at tt, slow and fast, the same over
+  400 ns as over the first 80 ns (signoff run of section 9.4).
+- The codes bench reads each code in 0.1 mV steps in place of 0.05 mV,
+  since the rows need monotonic steps and 8 mV, and each code's coarse
+  sweep starts 1 mV short of the code below.
+- The time step stays 20 ps, and no ngspice option was changed: KLU was
+  slower on these decks (43.6 against 39.2 s for one sweep at tt).
+- The planted faults run the same benches as before.
+
+The threshold read still repeats: four 0.05 mV reads of code 16 from four
+starts, then one after code 0 and one after code 31, read 31.00 to
+31.08 mV, a spread of 0.08 mV against 0.3 mV
+(`signoff sim signoff/andecap.toml repeat --corner tt` at 759b656). From a
+20 to a 10 ps step codes 0 and 1 move by -0.05 and +0.10 mV, one read step
+(timestep/tt at 759b656). Before the 30 ns floor the settle was tried at
+60, 40, 30 and 20 ns on code 16: tt read 31.0, 31.05, 31.0 and 30.95 mV and
+slow 24.55, 24.55, 24.55 and 24.45 mV (fine reads of code 16 in
+`signoff sim` runs on the extracted detector, with the floor changed for
+each run and not committed), so 30 ns is the shortest that reads as 60 ns
+does.
+
+### 9.4 After
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of 759b656, on two
+cores of this machine with `../shared` beside it: green, the macro's
+configuration SIGNOFF OPEN and the detector's SIGNOFF PASS, in 55.6
+minutes of wall time and 106.2 CPU minutes (user and system time of the
+whole command), 104.7 of them in ngspice. CPU minutes of ngspice:
+
+| Configuration | Bench | tt | slow | fast | All | Runs |
+|---|---|---|---|---|---|---|
+| macro | trim (18 samples) | 6.4 | 6.4 | 7.3 | 20.2 | 99 |
+| macro | ringing | 4.9 | 5.0 | 5.0 | 14.8 | 42 |
+| macro | codes | 12.0 | | | 12.0 | 64 |
+| macro | offset (20 samples and the three corners) | 15.6 | 0.5 | 0.5 | 16.6 | 34 |
+| macro | ripple | 2.4 | 2.1 | 2.5 | 7.0 | 24 |
+| macro | startup | 3.2 | 2.9 | 2.7 | 8.8 | 3 |
+| macro | held (-40 and 105 C) | 2.5 | | | 2.5 | 12 |
+| macro | idle | 0.6 | | | 0.6 | 1 |
+| macro | fault timer_to_vdd (startup) | 3.2 | 3.2 | 3.5 | 9.8 | 3 |
+| detector | trim | 0.9 | 0.7 | 1.1 | 2.7 | 15 |
+| detector | fault far_const_ramp_track (trim) | 2.3 | 1.5 | 3.3 | 7.1 | 30 |
+| detector | fault far_ramp_track (trim) | 0.8 | 0.9 | 0.9 | 2.6 | 16 |
+| | all | | | | 104.7 | |
+
+The macro's configuration takes 92.3 CPU minutes of ngspice and the
+detector's 12.5, against 236.6 and 46.2 before; the largest bench at one
+corner is the offset bench at tt, 15.6 CPU minutes for its 20 samples. The
+trims fell from 91.6 to 20.2 CPU minutes and the codes bench from 34.0 to
+12.0. The offset bench stays on the extraction at tt: its 20 samples are
+one fine sweep each, and the mid code's read is what the row judges.
+
+The rows read as they did at 80f0229 except where the read itself
+changed. Ringing gives 3.33, 1.25 and 3.37 dB at tt, slow and fast, the
+same phases and latencies; held 35.0 and 43.5 mV; ripple 0 toggles;
+quiescent 1157.4 uA; startup 77.5, 54.1 and 92.6 ns. The code law in
+0.1 mV steps reads 19.2 to 90.5 mV with steps of 0.4 to 10.5 mV (10.55 mV
+in 0.05 mV steps). The offset bench now gives a value for all 20 samples,
+12.89 mV (item 37). The trim lands 16 of 18 samples within the row, at
+37.5 to 45.0 mV; three samples stop at code 0 (45.0 and 47.0 mV at fast,
+47.0 mV at slow) as at 80f0229. The other landings spread more than the
+39.0 to 40.5 mV of 80f0229: at slow the law's steps near 40 mV reach
+4.5 mV and more in some samples (sample 4 reads 37.5 mV at code 29 and
+42.0 mV at code 30, sample 2 37.5 mV at code 10 and above 43 mV at code
+11), so the nearer code is up to 2.5 mV away. The landings of 80f0229 at slow
+rested in part on misread sweeps (item 34). `signoff sim
+signoff/andecap.toml trim --corner slow` on a clean clone of a677eb6 (the
+benches of 80f0229) found SW high first in the second step's slot in 10 of
+its 42 sweeps, and read each as its first level plus 0.5 mV: samples 4 and
+5 read codes 24, 28, 26 and 25 alike as 37.5, 54.0, 44.0 and 40.5 mV and
+landed at code 25. The same run of the benches of 759b656 reads code 28 of
+sample 4 below 37 mV, code 29 at 37.5 mV and code 30 at 42.0 mV, and
+sample 5 at code 25, 39.0 mV.
+
+In the detector's configuration the trim lands at 39.5, 40.5 and 39.5 mV,
+far_const_ramp_track fails it at every corner (51.5 to 87 mV), and
+far_ramp_track now fails it at slow (31 mV, code 31, the top of the range)
+where it read 40.5 mV before item 34 was fixed. timer_to_vdd is still not
+caught (81.6, 83.3 and 92.1 ns against 100 ns) and stays a listed miss.
+
+### 9.5 Design failures met
+
+34. The first FORCE step was reached by a 2.1 ns ramp but read over only
+    0.8 ns, while SW takes about 2 ns at slow to rise after its level is
+    reached. A sweep that started past the threshold therefore read SW's
+    rise as its second step, half a millivolt past its first level however
+    far below it the threshold lay, and never restarted. This was behind
+    far_ramp_track's 40.5 mV at slow, which left that planted slip
+    uncaught, and behind some trim landings of 80f0229 (section 9.4). The
+    first level's slot is now as long as the others after its ramp, and a
+    sweep whose first step finds SW set restarts 10 mV nearer VDD.
+    far_ramp_track is now caught (section 9.4).
+35. ngspice's `stop when` at a breakpoint ends a transient at slow with
+    "doAnalyses: ... Too many iterations without convergence" and "pause
+    requested" after its "condition met: stop" line. The reader took that
+    for a failed run. It now accepts those lines only after the stop
+    condition was met, and a run that ends so without the condition still
+    fails (tcltest cases).
+36. A hold shorter than 30 ns from the operating point read code 16 0.1 mV
+    low at slow: with the clock still at the operating point the rail
+    rings through the package for about 25 ns. The settle has a floor of
+    30 ns.
+37. In the offset bench at tt sample 17 gave no value: its V_SW lies
+    below the sweep's first step (22.0 mV), and a latch can decide before
+    SW sets. A sweep whose first step finds SW set now restarts 10 mV
+    nearer VDD (item 34), and in the offset bench one whose first step
+    finds either latch set starts again 10 mV nearer VDD. All 20 samples
+    give a value: sample 17 reads 18.5 mV, and sample 10, whose latch B was
+    set at the first step, 22.5 mV (run of section 9.4).
+
+## 10 Model
+
+### 10.1 The model
+
+model/andecap.sv models the macro on the bench's supply network in real
+numbers, with one fixed step of 1 ps. The package (R and L), the other
+on-chip capacitance and the 30 mA load step with its 1 ns edge are those
+of the transistor benches. The detector compares the droop of VDD below
+its own low-pass (one pole, the filter's time constant) with V_SW, and
+with V_SW less the hysteresis while DUMP is high. A droop past the
+threshold sets DUMP once it has lasted the set delay of its phase in the
+clock period, and a droop back under the release threshold clears DUMP
+once it has lasted the release delay. The delays are those of the
+detector's own response to droops at eight phases, interpolated around
+the period, so they hold the decision grid and the latency together. S3 then
+links the halves after the actuation delay, and its current is the
+measured link current down to a knee of 0.3 V of headroom. The halves
+leave the rail while they are linked, and each is refilled by its own
+measured current and joins the rail again once it is full. The decision
+state and the switch sequence are synthesisable modules (andecap_state
+and andecap_switches), and the rest is plain real arithmetic.
+
+The bench `model` (benches/model.tcl) runs every block run at the
+corner through the header and netlist that signoff gives it, after the
+trim at 27 C, and prints the parameters that it used. No parameter is
+typed in from an earlier run. The parameters come from these runs:
+
+| Parameter | Block run |
+|---|---|
+| V_SW at the trimmed code, release threshold, VDD - VFILT | the detector alone in test mode at the corner's temperature, FORCE stepped down in 0.5 mV steps past the set threshold and back up in 1 mV steps, SW read as the trim reads it |
+| R(code) with the hysteresis segment off and on | DC runs of the filter at every code, across the running drop, with the bias off |
+| Filter time constant | the filter stepped by 10 mV, VFILT read at three equally spaced times |
+| Set and release delay at eight phases, doubled clock edges | eight extracted detectors on stiff rails, each given a droop shaped as the passive ring's first trough (130 mV in 3 ns, held 1 ns, back in 4 ns) at its own phase |
+| Link current, actuation, refill currents, half capacitance | the array with a 2 ns decision on a quiet rail, and its return from a full flip |
+
+V_SW at another code follows DR10: the drop I_CDL·R(code) scaled from the
+trimmed code's running drop by R(code)/R(trim), plus the offset measured
+at the trimmed code. The hysteresis at another code is the filter
+segment's part, I_CDL times the change of R(code) that it makes, plus
+the rest of the measured hysteresis, which the comparator's load gives.
+The bench then rings the transistors (the passive 200 pF and the eight
+phases, each over 80 ns) and the model at the same step times, and
+prints `suppression_error_db`, the difference at the worst transistor
+phase, with both suppressions.
+
+### 10.2 Agreement with the transistors
+
+The model was built three times, each time at the three corners with
+`signoff sim signoff/andecap.toml model` on the work tree that followed
+1e82d7b (extracted detector, schematic array). The transistor suppression
+is the worst of the eight phases over 80 ns, and the model is rung at the
+same step times.
+
+1. Decisions on a sampled grid: the four crossings of CLKD at rest, moved
+   by one fitted lead, and one fitted latency from the sample to DUMP, both
+   from droop steps 30 mV past V_SW at eight phases. At tt the model gave
+   3.81 dB against 3.37 dB (0.44 dB), but the fit left residuals of 0.24 ns
+   on the set and 0.39 ns on the release, because the four decisions of a
+   period are not alike (item 38). It was run at tt only.
+2. A delay table in place of the grid: the delay from each step to DUMP at
+   its phase of the clock period, interpolated around the period. With
+   steps 30 mV past V_SW the error was 0.60 dB at fast, and at slow two of
+   the eight steps set no DUMP within their 4 ns, so the bench gave no
+   value. With steps 60 mV past V_SW three phases at slow still set none
+   and were given 4 ns as a bound. The error was then 0.44 dB at tt,
+   0.61 dB at fast and 4.59 dB at slow, where the model gave -3.35 dB
+   against 1.25 dB. At slow the steps' release delay was 3.2 to 4.1 ns,
+   which held the model's dump long enough to empty the halves.
+3. The same table from droops shaped as the passive ring's first trough
+   (130 mV in 3 ns, 1 ns there and back in 4 ns), timed from the droop's
+   crossing of V_SW and of V_SW less h, the droop being VFILT plus its drop
+   at rest less VDD. This is the model now in the project.
+
+The third model's figures are listed below.
+
+| Corner | Code | Transistors, worst phase | Model, same phase | Error | Model, worst phase |
+|---|---|---|---|---|---|
+| tt | 21 | 3.37 dB (phase 2) | 2.72 dB | 0.64 dB | 2.63 dB |
+| slow | 23 | 1.25 dB (phase 1) | -0.10 dB | 1.35 dB | -3.37 dB |
+| fast | 18 | 3.37 dB (phase 0) | 3.56 dB | 0.19 dB | 2.86 dB |
+
+The row is met at tt and fast and missed at slow, 1.35 dB against 1 dB,
+after three attempts, so it stands in `signoff/pending` with that figure.
+At slow the ramps of phases 0 and 7 set no DUMP at all, as the transistor
+rings of phases 0 and 7 set SW only 20 ns after the step, and the release
+took 2.3 to 4.1 ns after the droop came back under V_SW less h, against
+0.2 to 1.6 ns at tt. The model's dump then runs on into the overshoot
+(phases 6 and 7 at -3.4 and -3.1 dB): through the link it moves 90.4,
+105.7 and 105.5 pC in phases 1, 6 and 7, where the transistors move 80.6,
+73.8 and 89.0 pC. A closer model of the slow detector would need a
+release that follows each decision of the period, since the slow corner
+decides on one clock edge in two (design notes, section 8.9). The
+detector's next revision decides on four edges with full windows, which
+the delay table can follow.
+
+The passive rings agree within 1.1 % (177.46 mV on the transistors and
+175.76 mV in the model at tt, 173.09 and 171.25 mV at slow, 181.89 and
+180.16 mV at fast). The model's halves take the capacitance read from the array's refill
+slope, 104.7 pF at tt, 117.1 pF at slow and 93.4 pF at fast, where the
+MIM's nominal is 100 pF.
+### 10.3 Resonance sweep
+
+`make resonance` runs the bench `resonance` at tt, slow and fast. Each
+run makes the model's block runs and the trim as the model bench does,
+then moves the resonance from 10 to 300 MHz by the package inductance,
+L = 1/((2 pi f)^2 C) with C the 400 pF and both halves, at the bench
+network's own Q (4.94 at tt, 4.84 at slow, 5.03 at fast), with the
+trimmed code. Each ring runs for five periods of its resonance and at
+least 80 ns, at eight step phases, and the worst phase against the
+model's own passive ring is the figure. The figures below come from
+`make resonance` on the work tree of 28eeb64 (its documents aside),
+which gave the same CSV as three runs of the bench at the three corners
+side by side just before that commit. They are model
+figures, and at slow the model is 1.35 dB from the transistors at 65 MHz
+(section 10.2).
+
+| Resonance | tt | slow | fast |
+|---|---|---|---|
+| 10 MHz | -0.99 dB | -0.92 dB | -0.95 dB |
+| 15 MHz | -0.46 dB | -0.32 dB | -0.50 dB |
+| 20 MHz | 0.23 dB | 0.37 dB | 0.10 dB |
+| 30 MHz | 2.15 dB | -0.31 dB | 1.84 dB |
+| 40 MHz | 3.83 dB | 0.00 dB | 3.58 dB |
+| 50 MHz | 3.85 dB | -3.72 dB | 2.63 dB |
+| 65 MHz | 2.58 dB | -1.04 dB | 2.78 dB |
+| 80 MHz | -0.54 dB | -5.70 dB | 0.41 dB |
+| 100 MHz | -4.67 dB | -9.12 dB | -3.49 dB |
+| 130 MHz | -7.58 dB | -9.05 dB | 0.00 dB |
+| 160 to 300 MHz | 0.00 dB | 0.00 dB | 0.00 dB |
+
+The macro damps the ring only from about 30 to 65 MHz at tt and fast, and
+nowhere at slow. Below 20 MHz the tank's impedance, 26 ohm at 10 MHz
+against 4.1 ohm at 65 MHz, makes a ring of more than a volt peak to peak,
+against which the array's charge is small. Above
+65 MHz the 1.3 to 1.9 ns from the 40 mV crossing to DUMP is a growing
+part of the ring's period, so the dump arrives as the rail already rises
+and adds to the overshoot (-4.7 dB at 100 MHz at tt). From 160 MHz
+at tt and slow, and from 130 MHz at fast, the droop below the filtered
+rail no longer reaches V_SW, and the array stays passive (0 dB). The 3 dB row at 65 MHz itself is missed
+here by the model at tt (2.58 dB) where the model bench gave 2.72 dB at
+the transistors' worst phase: the sweep steps from 40 ns at its own
+phases, and puts the resonance at 65.0 MHz where the bench network's is
+64.5 MHz.
+
+The sweep of V_SW at 65 MHz runs over the codes whose V_SW by the law
+lies from 25 to 60 mV, with the filter's time constant and the
+hysteresis of each code. It is listed below.
+
+| V_SW | tt | slow | fast |
+|---|---|---|---|
+| 25 to 27 mV | 3.36 to 3.13 dB (codes 10 to 12) | -5.53 to -2.05 dB (codes 18 to 20) | 2.04 to 0.56 dB (codes 0 to 2) |
+| 28 to 32 mV | 2.96 to 2.69 dB (codes 13 to 16) | -1.03 to -1.04 dB (codes 21 to 23) | 0.87 to 2.17 dB (codes 3 to 9) |
+| 32 to 40 mV | 2.65 to 2.58 dB (codes 17 to 21) | -6.53 to -4.29 dB (codes 24 to 27) | 3.02 to 2.94 dB (codes 10 to 16) |
+| 41 to 51 mV | 2.34 to 2.20 dB (codes 22 to 25) | -4.59 to -2.30 dB (codes 28 to 30) | 2.82 to 2.65 dB (codes 17 to 22) |
+| 54 to 60 mV | 1.57 to 1.56 dB (codes 26 and 27) | -6.32 dB (code 31) | 2.62 to 2.56 dB (codes 23 and 24) |
+
+At tt suppression grows steadily as V_SW falls, from 1.56 dB at 60 mV to
+3.36 dB at 25 mV, as the technique's paper shows. At fast it grows from
+2.56 dB at 58 mV to 3.37 dB at 33 mV and then falls again to 0.56 dB at
+27 mV, where the release threshold, V_SW less 16 mV of hysteresis, lies
+near 11 mV. At slow no code damps the
+ring in the model. doc/resonance.png shows the frequency sweep.
+
+
+### 10.4 Planted faults
+
+Two circuit faults in the array are planted for the model, each a patch
+to a copy aimed at the typical ringing row. Their effect was read with
+`signoff sim signoff/andecap.toml ringing --corner tt` on a patched copy
+of the work tree that followed 1e82d7b, and is listed below with three
+other slips tried the same way and not planted.
+
+| Slip | Ringing at tt, worst phase | Planted |
+|---|---|---|
+| none | 3.33 dB | |
+| link_replica_wide: the link's replica at 8.4 um for 0.84 um, a tenth of the link current | 0.47 dB | yes, caught |
+| link_half_width: the limiter fingers at 50 um for 100 um, half the link current | 3.32 dB | yes, a listed miss |
+| the limiter fingers at 200 um, twice the link current | 3.33 dB | no |
+| the refill sink and source at twice their width, twice the refill current | 3.33 dB, no late toggles | no |
+| the replica's sink (XNS1) at 2 um long, half the starving current | 3.29 dB | no |
+
+The typical row is nearly blind to the array's strength, because the
+worst phase's peak-to-peak is the first trough, which comes before the
+dump acts, and a link at half or twice its current still removes the overshoot. Only a
+link too weak to return the charge lets the overshoot through. The model
+follows such faults through its block runs: with the refill at twice its
+width it gave 3.47 dB where it gave 3.81 dB before at tt, and
+the transistors 3.37 dB both times (second model of section 10.2).
+With link_replica_wide the model bench at tt read a link current of
+3.03 mA from its array run, against 28.1 mA, and the model gave 1.54 dB
+against 2.72 dB without the fault, while the transistors gave 0.51 dB
+(`signoff sim signoff/andecap.toml model --corner tt` on a patched copy),
+so the fault moves the model and the typical ringing row catches it.
+
+### 10.5 Design failures met
+
+38. A sampled grid with one latency could not hold the detector: the four
+    decisions of a period differ by up to 0.5 ns in their delay from a
+    droop step (0.90 to 1.46 ns at tt), so any single lead left residuals
+    of 0.24 ns. The model takes a table of delays over the period instead.
+39. At slow, droop steps of 30 and 60 mV past V_SW set no DUMP at two and
+    three of eight phases within 4 ns, and at three within 8 ns, while VFILT
+    followed the step with its 8 ns time constant. On a step held for
+    8 ns at tt DUMP cleared before the step ended. Steps were replaced by
+    droops shaped as the ring's first trough.
+40. In test mode the detector alone pulses SW for about 0.5 ns in every
+    2 ns near its threshold, and at tt still 8 mV past it: the four
+    decisions of a period disagree there. The release read therefore
+    takes the first step back at which SW no longer rises at all.
+41. Two reads of the model's block runs were cut short by their windows
+    at slow. The array's refill slope was read between 45 and 30 % of VDD
+    on B1, which at slow had not been reached 30 ns into the run; the run
+    now lasts 50 ns. The slow detector's release after a droop took up to
+    4.1 ns, longer than the 4 ns in which it was first sought; the release
+    is now sought until the end of the droop's read (6 ns after the rail
+    is back).
+
+### 10.6 Sign-off run cost
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of 28eeb64, on two cores
+of this machine with `../shared` beside it, was green, with the macro's
+configuration SIGNOFF OPEN and the detector's SIGNOFF PASS. It took 79.1
+minutes of wall time and 151.7 CPU minutes (user and system time of the
+whole command), against 55.6 and 106.2 minutes for 759b656 (section 9.4).
+The model bench ran for 7.4, 6.6 and 6.8 minutes at tt, slow and fast,
+one process each, of which the trim takes about 1.5 minutes, the block
+runs about 2.5 and the eight transistor rings about 3.5; the model's own
+rings take seconds. The two faults on the typical ringing row add one
+ringing run at tt each. Every row other than model_agreement read as in
+section 9.4, link_replica_wide took the typical row to 0.47 dB and
+link_half_width left it at 3.32 dB. The run stays inside the 160 CPU
+minutes of the budget, with 8 minutes to spare, so the next revision's
+benches must pay for themselves.
+
+`bash .ci/run` on a fresh clone of 2a83bb6 (the block runs' Tcl tidied,
+the same decks) on all eight cores of this machine, with `../shared`
+beside it, was green with the same figures in 28.7 minutes, but took
+166.3 CPU minutes, over the 160 of the budget. The same work costs more
+CPU time when eight runs share the machine than when two do; why was not
+analysed. The budget is therefore met on the two-core measure only, and
+the margin does not hold across the two ways of running.
