@@ -1,0 +1,3 @@
+* ----------------------------------------------------------------------------
+* andecap_clock.spice  placeholder
+* ----------------------------------------------------------------------------

@@ -1,0 +1,3 @@
+* ----------------------------------------------------------------------------
+* andecap_comparator.spice  placeholder
+* ----------------------------------------------------------------------------

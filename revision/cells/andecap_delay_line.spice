@@ -1,0 +1,3 @@
+* ----------------------------------------------------------------------------
+* andecap_delay_line.spice  placeholder
+* ----------------------------------------------------------------------------
