@@ -6,7 +6,10 @@ source [file join [file dirname [file normalize [info script]]] .. tcl andecap.t
 
 # The codes are read upward, each settling from the level that the code
 # below left. A coarse sweep starts 1 mV short of the code below, and the
-# fine one 1 mV short of the coarse result.
+# fine one 1 mV short of the coarse result. "tclsh codes.tcl revision"
+# reads the detector's next revision.
+macro::arguments $argv codes.tcl
+
 macro::main {
     set values {}
     set start  ""

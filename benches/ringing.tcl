@@ -45,6 +45,9 @@ proc latency {times rail link t_step length} {
     return $result
 }
 
+# "tclsh ringing.tcl revision" rings the detector's next revision
+macro::arguments $argv ringing.tcl
+
 macro::main {
     set trimmed [sweep::trimmed]
     set code    [dict get $trimmed code]

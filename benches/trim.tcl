@@ -5,7 +5,8 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl andecap.tcl]
 
 # "tclsh trim.tcl alone" trims the detector with the array's input stage in
-# place of the array (signoff/andecap_detector.toml).
+# place of the array (signoff/andecap_detector.toml), and "revision" trims
+# the detector's next revision.
 macro::arguments $argv trim.tcl
 
 macro::main {

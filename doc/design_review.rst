@@ -499,3 +499,204 @@ were run on the first cut, DR12 to R4.4 on the latency revision.
      - See section 6.
      - R4.1 and R4.4 stay open.
 
+
+9 Review of the two-pair revision
+=================================
+
+The first drawing's extraction missed the ringing row at slow, the
+quiescent row and the offset row, and the plan was revised for the three
+causes measured on it: two line pairs launched by CLK and a quarter-delayed
+CLK in place of the XOR doubler, clean starved ramps, four arbiters writing
+one NAND latch, a hysteresis current wider than the arbiters' spread, a
+compact drawn core with wiring budgets, and a CPU budget for the sign-off
+run. That plan was reviewed in the same way, and its faults DR21 to DR26
+are listed below (DR26 also in section 7). The revision's blocks were then
+built on the schematic with estimated wire loads (design notes, section
+11); where they depart from the revised plan, the change was read by a
+reviewer who had no part in it and got only the specification, the revised
+plan and a description of the change. Those findings are R5.1 to R5.7. The
+revision is not yet drawn, so no cover below is on an extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - DR21
+     - At slow with the earlier slow budgets (gap 0.65 ns, traverse 0.5 ns,
+       80 ps, actuation 0.7 ns), S3 of 25 to 32 mA, trimmed V_SW of 35 to
+       45 mV and h of 10 mV, the estimate gives 2.45 to 3.73 dB.
+     - serious
+     - Every budget holds over the whole tolerance box; slow tightened to
+       a gap of 0.6 ns, traverse 0.45 ns, 60 ps, 0.3 ns from the constant
+       edge to SW and 0.6 ns of actuation.
+     - ``ringing`` at slow with S3 and the trimmed V_SW beside it, and on
+       the mismatch samples that trim nearest 35 and 45 mV at slow.
+   * - DR22
+     - An arbiter holds its set while its clock pin is high, so a reset
+       from the next arbiter 0.5 ns later drives both latch inputs low and
+       SW stays high; with CLK stopped while SW is high no clear can act.
+     - serious
+     - Each arbiter writes the latch through a pulse shorter than the
+       shortest gap, and the clock-loss clear forces every arbiter into
+       precharge as well as clearing the state.
+     - ``comparator`` (a set then a reset at the shortest gap), and
+       ``startup`` with CLK stopped high and low while the variable line
+       sits 100 mV below VDD (SW low within 4 ns).
+   * - DR23
+     - A quarter delay made of gate delays spreads more than 2 to 1 over
+       the corners, against the gap budget's 1.5 (d of 0.4 to 0.6 ns).
+     - serious
+     - DLY from stages starved from VBN, so d is C*V/I.
+     - ``clock`` at tt, slow, fast and the four crossings.
+   * - DR24
+     - Four thresholds at 2.6 mV sigma spread beyond 10 mV in 3.3 % of
+       samples; a hysteresis made as a load delay follows gate speed.
+     - serious
+     - h as a current from IBIAS taken from each variable ramp while SW
+       is high, 8 to 12 mV at every corner; 2.2 mV per arbiter.
+     - ``line`` (h per corner), and the offset bench with four thresholds,
+       their spread and h per sample.
+   * - DR25
+     - A second 30 mA step 25 to 40 ns after the first meets an array
+       that is empty and floating during its refill.
+     - moderate
+     - None in the circuit; the plan's refill arithmetic corrected, and
+       sections that dump in turn recorded as the way past it.
+     - ``second_step`` (second step 15 to 60 ns after the first, against
+       the passive array under the same steps), outside CI.
+   * - R5.1
+     - With 42 uA of always-on starving current in each of eight
+       half-lines, 427 uA in the comparator and at least 130 uA in the
+       clock, the detector draws at least 893 uA at tt against the row's
+       400 uA (reopens DR18).
+     - serious
+     - Each block held to its share; one starving device per pair of
+       half-lines, whose current always charges an active ramp; the
+       comparator's write pulse ended by the arbiter's own precharge.
+     - ``idle`` on the revision.
+   * - R5.2
+     - The constant line's larger current through the filter resistance
+       needs R of 108 to 174 ohm for 40 mV, which puts the filter's pole
+       at 23 to 37 MHz against the plan's 8 to 15 MHz; the estimate loses
+       up to 1.2 dB at tt and fast.
+     - serious
+     - Bring the constant line's current down (R5.1), then solve the code
+       law and the pole again.
+     - ``ramp`` and ``codes`` on the revision, and ``ringing``.
+   * - R5.3
+     - Constant edge to SW of 315 to 475 ps against 250 to 300 ps gives
+       2.62 to 2.65 dB over the slow budget box in the estimate.
+     - serious
+     - Fewer gates after the decision, the four set and the four reset
+       pulses merged before a two-input NAND latch.
+     - ``comparator`` at every corner, ``ringing`` at slow.
+   * - R5.4
+     - With the hysteresis sink on the ramp node and the bypass taking the
+       starving current after the trip, a tripped variable ramp falls back
+       through the sense trip while SW is high, and the line output
+       oscillates.
+     - serious
+     - The hysteresis current taken from the pair's starving drain, so
+       it never discharges a tripped ramp.
+     - ``line`` (h per corner, every output done inside its window).
+   * - R5.5
+     - The variable line's current through FORCE's 10 ohm tester source
+       drops 1.7 to 3.7 mV between FORCE and the line during trim (reopens
+       DR7).
+     - moderate
+     - Less line current (R5.1); the read through FORCE compared with
+       the droop in operation.
+     - ``force_check`` on the revision (not yet run).
+   * - R5.6
+     - With h as low as 8.2 mV and 2.2 mV per arbiter, the four
+       thresholds spread past h in 3.8 % of samples; the lvt sense stage
+       adds 0.8 to 2.2 mV to each pair (reopens DR24).
+     - moderate
+     - h held near 10 mV at every corner; a sense stage of at least
+       1.4 um2 or standard threshold.
+     - The offset bench with four thresholds and h per sample (not yet
+       built).
+   * - R5.7
+     - CLK's duty passes straight into the gaps; at 40 % duty the shortest
+       gap is 0.27 ns, under the write pulse, and the estimate at slow
+       falls to 2.55 dB.
+     - minor
+     - CLK duty of 45 to 55 % stated in the datasheet's operating
+       conditions.
+     - Ringing and comparator benches at 45 and 55 % duty (not yet run).
+
+The runs named above gave the results below, on the revision's schematic
+with estimated wire loads (``signoff sim revision/revision.toml``, design
+notes, section 11) unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Fault
+     - Run and result
+     - Verdict
+   * - DR21
+     - ``ringing`` at slow: 3.62 dB, trimmed at 40.0 mV (code 19), 1.93 ns
+       from the 40 mV crossing to S3 at half current in the worst phase.
+       The mismatch samples nearest 35 and 45 mV were not run.
+     - Held at the nominal sample on the schematic; the samples and the
+       extraction are open.
+   * - DR22
+     - ``comparator``: writes never overlap at tt and fast; at slow a
+       reset's merged input is still low for 289 ps when the next set
+       comes, and the later set wins. ``startup``: SW low 2.9 and 3.9 ns
+       after the clock stops low and high at tt, 4.9 and 5.8 ns at slow,
+       2.2 and 3.2 ns at fast.
+     - Not held at slow.
+   * - DR23
+     - ``clock``: d of 0.48 to 0.53 ns and gaps of 0.53 ns or less at
+       tt, slow, fast and the four crossings.
+     - Held.
+   * - DR24
+     - ``line``: h of 8.9 to 11.9 mV over the corners and crossings. The
+       offset bench with four thresholds per sample is not yet built.
+     - h held; the spread per sample is open.
+   * - DR25
+     - ``second_step``: worst of four spacings 4.04, 3.00 and 5.27 dB at
+       tt, slow and fast on the revision; 3.31, -3.14 and 4.64 dB on the
+       first drawing's extraction (``second_step`` on
+       signoff/andecap.toml).
+     - Recorded; no row covers it.
+   * - R5.1
+     - ``idle``: 923 uA at tt.
+     - Not held; row quiescent stays open.
+   * - R5.2
+     - ``codes`` at tt: 17.9 to 77.1 mV, steps 0.4 to 6.7 mV, after the
+       law was solved again for the second cut's lines. The filter's pole
+       was not measured, and ``startup`` now settles in 106 and 117 ns at
+       tt and fast.
+     - Law held at tt; the pole and the start-up are open.
+   * - R5.3
+     - ``comparator``: constant edge to SW 322 to 372 ps at tt, 449 to
+       514 ps at slow, 262 to 301 ps at fast with the NAND latch.
+       ``ringing`` at slow: 3.62 dB.
+     - Budget not held; the loop still meets 3 dB on the schematic.
+   * - R5.4
+     - In the second cut the hysteresis current comes from the pair's
+       starving drain, not from a ramp. ``line``: every output done
+       within 466 ps of its launch at zero droop; an output with HYS high
+       and the line's supply above the constant line's was not read on
+       its own.
+     - Removed by design, not measured directly.
+   * - R5.5
+     - Not run.
+     - Open.
+   * - R5.6
+     - ``line``: h 8.9 to 11.9 mV; the sense trip's sigma 7.7 mV over 40
+       samples at tt (outside signoff).
+     - Open.
+   * - R5.7
+     - The datasheet states a CLK duty of 45 to 55 %. The benches at 45
+       and 55 % were not run.
+     - Stated, not measured.

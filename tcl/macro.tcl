@@ -22,6 +22,9 @@ namespace eval macro {
     # The top: the macro, or the detector with the array's input stage
     variable wrapper     cells/andecap.spice
 
+    # The folder that holds the detector's wiring when it is not drawn
+    variable wiring      cells
+
     # Series link current, read on the limiter fingers of the array
     variable link_fingers {a b c d e f g h i j k l}
     variable link_model   sky130_fd_pr__nfet_01v8_lvt
@@ -61,13 +64,20 @@ proc macro::setup {} {
 
 # A bench run as "tclsh BENCH alone" trims or reads the detector with the
 # array's input stage in place of the array (signoff/andecap_detector.toml).
+# "revision" takes the detector's wiring from revision/cells, where its next
+# revision stands on the schematic (revision/revision.toml).
 proc macro::arguments {argv bench} {
     variable wrapper
-    if {[lindex $argv 0] eq "alone" && [llength $argv] == 1} {
-        set wrapper benches/detector_alone.spice
-    } elseif {[llength $argv]} {
-        puts stderr "usage: tclsh benches/$bench ?alone?"
-        exit 1
+    variable wiring
+    foreach word $argv {
+        switch -- $word {
+            alone    {set wrapper benches/detector_alone.spice}
+            revision {set wiring revision/cells}
+            default {
+                puts stderr "usage: tclsh benches/$bench ?alone? ?revision?"
+                exit 1
+            }
+        }
     }
 }
 
@@ -80,11 +90,12 @@ proc macro::include_lines {temp} {
     variable header
     variable netlist
     variable wrapper
+    variable wiring
     set lines [list ".include $header" ".include $netlist"]
-    # The detector's wiring comes from cells/ unless the netlist holds the
-    # drawn detector
+    # The detector's wiring is included unless the netlist holds the drawn
+    # detector
     if {![drawn]} {
-        lappend lines ".include [file join $root cells andecap_detector.spice]"
+        lappend lines ".include [file join $root $wiring andecap_detector.spice]"
     }
     lappend lines ".include [file join $root $wrapper]"
 
@@ -111,7 +122,7 @@ proc macro::detector_node {path} {
 }
 
 # Package, other on-chip capacitance and load step. With t_step empty
-# the load stays off. A ripple of {amplitude frequency delay} rides on the
+# the load stays off, and a list of times adds one step at each. A ripple of {amplitude frequency delay} rides on the
 # regulator, or the regulator follows the PWL points of regulator.
 proc macro::supply {t_step {ripple ""} {regulator ""}} {
     variable package_r
@@ -131,9 +142,12 @@ proc macro::supply {t_step {ripple ""} {regulator ""}} {
     lappend lines "RPKG  REG  PK $package_r"
     lappend lines "LPKG  PK   VDD $package_l"
     lappend lines "CSOC  VDD  0 $other_c"
-    if {$t_step ne ""} {
-        set t_top [expr {$t_step + [value $step_edge]}]
-        lappend lines "ILOAD VDD  0 PWL(0 0 $t_step 0 $t_top ${step_ma}m)"
+    set index 0
+    foreach time $t_step {
+        set t_top [expr {$time + [value $step_edge]}]
+        set name [expr {$index ? "ILOAD$index" : "ILOAD"}]
+        lappend lines [format "%-5s VDD  0 PWL(0 0 %s 0 %s %sm)" $name $time $t_top $step_ma]
+        incr index
     }
     return [join $lines \n]
 }

@@ -9,29 +9,26 @@
 * ----------------------------------------------------------------------------
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
-* 27 C to 105 C against 9 % for a triode PMOS.
-* The law is solved for the extracted detector, whose constant line draws
-* its switching charge from VFILT through the bank (design notes, section
-* 8): every conductance of the bank is 2.93 times the schematic's first
-* solution (1.83 for the drawn wiring, 1.6 more for the line's output
-* stages sized for it; the code units 1.3 times more again, to bring
-* code 0 low enough at fast). 2.85 um is the nearest width the kit's
-* generator draws; 1.81 um long.
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=1.81
+* 27 C to 105 C against 9 % for a triode PMOS. The law is solved for the
+* two-pair lines, whose constant line draws about 150 uA from VFILT through
+* the bank, so the base sets code 31 near 78 mV at tt (design notes,
+* section 11). 2.85 um is the nearest width the kit's generator draws.
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=2.9
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is about a
-* seventh of the base on the extraction. 0.48 um long, so that the units
-* keep the 4.2 um width of the drawn row.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=0.48 ad=1.22 as=1.22 pd=8.98 ps=8.98
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4   l=0.48 ad=2.44 as=2.44 pd=17.4 ps=17.4
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8   l=0.48 ad=4.87 as=4.87 pd=34.2 ps=34.2
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=33.6  l=0.48 ad=9.74 as=9.74 pd=67.8 ps=67.8
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=67.2  l=0.48 ad=19.5 as=19.5 pd=135 ps=135
+* tenth of the base, which keeps code 0 under 20 mV with the top step
+* under 8 mV at tt.
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=1.09 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4   l=1.09 ad=2.44 as=2.44 pd=17.4 ps=17.4
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8   l=1.09 ad=4.87 as=4.87 pd=34.2 ps=34.2
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=33.6  l=1.09 ad=9.74 as=9.74 pd=67.8 ps=67.8
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=67.2  l=1.09 ad=19.5 as=19.5 pd=135 ps=135
 
-* Hysteresis segment, on while SW is asserted, longer than a unit so that
-* the hysteresis stays where the schematic set it
-XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=0.625 ad=1.22 as=1.22 pd=8.98 ps=8.98
+* Hysteresis segment, on while SW is asserted. Twice a unit's length,
+* because the lines' ramp current gives most of the hysteresis and this
+* segment acts only through the filter's time constant.
+XRH   VFILT SWB   VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=2.1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 
 * ----------------------------------------------------------------------------
 * Start-up assist
@@ -80,10 +77,10 @@ XNS3  VFILT VBN   VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * Bias line low-pass, about 9 ns with its decoupling
 XRBN  IBIAS VBN   VSS sky130_fd_pr__res_high_po_0p35 l=21
 
-* Replica diode hung from VFILT, the starving devices' type and length, so
-* each starving device carries about 13 uA, 4/3 of the replica's, and sits
-* near threshold, where its current follows VL - VFILT most steeply
-XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* Replica diode hung from VFILT, the starving devices' type and length at a
+* quarter of their width, so each starving device carries about 36 uA at tt.
+* Its width keeps VBP 0.35 V above VSS at ss, 1.62 V and -40 C.
+XPR   VBP   VBP   VFILT VFILT sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Bias decoupling
 XCBP  VBP   VFILT sky130_fd_pr__cap_mim_m3_1 w=27.6 l=27.6 m=2

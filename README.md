@@ -81,7 +81,7 @@ specification's rows on the macro, with the detector extracted and the
 array on its schematic; signoff/andecap_detector.toml checks the drawn
 detector (DRC in KLayout and Magic, LVS, extraction) and trims it alone.
 The table gives, for each row, the figure on the extracted detector from
-`taskset -c 0,1 bash .ci/run` on a clean clone of 28eeb64, on two cores,
+`taskset -c 0,1 bash .ci/run` on a clean clone of 5cf9ed4, on two cores,
 which read every row as the same run on 759b656 did and adds the model
 (the circuits and layout are those of 80f0229; since then only the
 benches, their Tcl and the model changed), beside the extracted figure of
@@ -90,7 +90,7 @@ detector (ecb5d44) and the figure of the schematic of the latency
 revision (with estimated wire loads, `bash .ci/run` at 95f9c5c). The
 limits are the specification's.
 
-| Row | Limit | Extracted, 28eeb64 | Extracted, 80f0229 | Extracted, ecb5d44 | Schematic (latency revision) | Met |
+| Row | Limit | Extracted, 5cf9ed4 | Extracted, 80f0229 | Extracted, ecb5d44 | Schematic (latency revision) | Met |
 |---|---|---|---|---|---|---|
 | suppression_typical (tt) | at least 3 dB | 3.33 dB | 3.35 dB | 1.29 dB | 4.62 dB | yes |
 | suppression (tt, slow, fast) | at least 3 dB | 3.33, 1.25, 3.37 dB | 3.35, 1.25, 3.36 dB | 1.29 dB, no value, 1.34 dB | 4.62, 3.74, 4.11 dB | no (slow) |
@@ -130,15 +130,27 @@ timer_to_vdd and link_half_width (3.32 dB with it) are not caught, and
 are listed there.
 
 The whole sign-off run of both configurations, with the model bench,
-took 79.1 minutes of wall time in `taskset -c 0,1 bash .ci/run` on a
-clean clone of 28eeb64, and 151.7 CPU minutes (user and system time of
+took 78.8 minutes of wall time in `taskset -c 0,1 bash .ci/run` on a
+clean clone of 5cf9ed4, and 149.5 CPU minutes (user and system time of
 the whole command); before the cut of 759b656 it took 285.7 CPU minutes
 of ngspice (design notes, sections 9 and 10.6). On all eight cores
-`bash .ci/run` on a fresh clone of 2a83bb6 took 28.7 minutes but 166.3
+`bash .ci/run` on a fresh clone of the same sources took 28.7 minutes but 166.3
 CPU minutes, over the budget's 160, with the same decks and figures. The code law and the
 offset stay on the extracted detector, though the specification judges
 them on the schematic: the extraction is the stricter of the two, and
 after the cut they cost 12.0 and 16.6 CPU minutes.
+
+The detector's next revision, with two line pairs launched by CLK and a
+quarter-delayed CLK, clean starved ramps and four arbiters writing one
+NAND latch, stands in revision/ on the schematic with estimated wire
+loads (revision/revision.toml, no rows). It is not drawn yet, so the rows
+above still judge the first drawing. On its schematic it gives 3.84, 3.62
+and 4.63 dB of suppression at tt, slow and fast and a code law of 17.9
+to 77.1 mV with steps of at most 6.7 mV at tt, but draws 923 uA at tt and
+settles in 106 and 117 ns after power-up at tt and fast (`signoff sim
+revision/revision.toml BENCH --corner C` on the tree of this README's
+commit, design notes, section 11). Its open items stand in
+`signoff/pending` under keys that begin with revision_.
 
 ## 3 Setting up and running
 
@@ -157,6 +169,8 @@ all the set-up on a fresh machine.
 | `make ringing` | the ringing bench at the typical corner |
 | `make check` | the Tcl tests, then `signoff run` on every configuration in signoff/, side by side |
 | `make crossings` | every block bench at the corner crossings, outside CI |
+| `signoff sim signoff/andecap.toml second_step --corner C` | a second 30 mA step 15 to 60 ns after the first, against the passive array, outside CI |
+| `signoff sim revision/revision.toml BENCH --corner C` | a block or macro bench of the detector's next revision on its schematic (clock, line, comparator, detector, ramp, codes, trim, ringing, idle, startup, second_step) |
 
 `make sim BENCH=line CORNER=slow` runs one bench at one corner, and
 `signoff sim signoff/andecap_detector.toml ramp --corner fast` reads the

@@ -102,7 +102,7 @@ The macro is specified over the conditions below.
 | -------------------- | ----- |
 | Supply VDD           | 1.62 to 1.98 V (1.8 V nominal) |
 | Temperature          | -40 to 105 C |
-| CLK                  | 500 MHz, 100 ps edges, driven through 200 ohm in the testbenches |
+| CLK                  | 500 MHz, 45 to 55 % duty, 100 ps edges, driven through 200 ohm in the testbenches (50 % duty) |
 | IBIAS                | 10 uA |
 | CODE4 to CODE0, TEST | static, driven through 1 kohm in the testbenches |
 | FORCE                | from a 10 ohm tester source in test mode, held at VDD otherwise |
@@ -380,7 +380,7 @@ the overshoot. Three attempts are recorded in the design notes, section
 The model was rung with the package inductance moved so that the
 resonance lies from 10 to 300 MHz at the bench's Q, with the trimmed code
 of each corner. The worst of eight step phases is listed below, from
-`make resonance` on the work tree of 28eeb64. These
+`make resonance` on the circuits and model of 5cf9ed4. These
 are model figures, and at slow the model is 1.35 dB from the transistors
 at 65 MHz (section 7).
 
@@ -453,7 +453,7 @@ run on the extracted detector.
 | andecap:spec:offset_sigma    | 12.89 mV at tt over 20 samples against 4 mV. V_SW at code 16 spreads from 4.5 to 52.0 mV, and in samples 2, 3, 14 and 18 one latch never decides before the other sets SW. 9.2 mV over 15 samples before the comparator was sized, 16.2 mV on the schematic of the latency revision. The cause is the sense inverters' trip mismatch over a shallow starved ramp (design notes, section 5), and one attempt was made in the latency revision. |
 | andecap:spec:code_step       | 10.5 mV, the top step at tt, against 8 mV. Code 0 reads 19.2 mV and code 31 90.5 mV, every step is positive and the smallest is 0.4 mV, read in 0.1 mV steps. 80f0229 read 10.55 mV in 0.05 mV steps. 17 mV on the first drawn detector (ecb5d44), 7.45 mV on the schematic of the latency revision. |
 | andecap:spec:quiescent       | 1157.4 uA at tt against 400 uA, after the line and comparator stages were sized for the wiring. 815 uA before that, and 330 uA on the schematic without wire loads (`signoff sim idle --schematic`). The clock-rate nets carry 0.63 pF of wiring (design notes, section 8.3, item 30). |
-| andecap:spec:model_agreement | 1.35 dB at slow against 1 dB (the model -0.10 dB, the transistors 1.25 dB at their worst phase). 0.64 dB at tt and 0.19 dB at fast are met (the signoff run in `bash .ci/run` on two cores on a clean clone of 28eeb64, which gave the same figures as `signoff sim model` at each corner before that commit). Three attempts are recorded in the design notes, section 10.2. |
+| andecap:spec:model_agreement | 1.35 dB at slow against 1 dB (the model -0.10 dB, the transistors 1.25 dB at their worst phase). 0.64 dB at tt and 0.19 dB at fast are met (the signoff run in `bash .ci/run` on two cores on a clean clone of 5cf9ed4, which gave the same figures as `signoff sim model` at each corner before that commit). Three attempts are recorded in the design notes, section 10.2. |
 | andecap:faults:timer_to_vdd  | Not caught. With the start-up timer's resistor on VDD the start-up testbench still settles in 81.6, 83.3 and 92.1 ns at tt, slow and fast (77.5, 54.1 and 92.6 ns without it). The mechanism has not been analysed. |
 | andecap:faults:link_half_width | Not caught. With the series link's limiter at half width the typical ringing row reads 3.32 dB at tt against 3.33 dB without it (`signoff sim ringing --corner tt` on a patched copy of the work tree that followed 1e82d7b). The worst phase's peak-to-peak is the first trough, which comes before the dump acts (design notes, section 10.4). |
 | budget_doubler_gap_fast      | Longest CLKD gap 0.755 ns at fast against 0.75 ns (doubler/fast, schematic of the latency revision). The doubler was resized for its extracted wiring since (design notes, section 8.3, item 27), and its block testbench runs without wiring. |

@@ -6,7 +6,9 @@ cause and fix. Every figure of sections 1 to 7 comes from the schematic of
 the latency revision, with its estimated wire loads, and names its run;
 section 8 holds the drawn detector, with figures from its extraction and
 from the schematic as it now stands, each marked so, and section 9 the
-cost of the sign-off run, measured on the extraction.
+cost of the sign-off run, measured on the extraction. Section 10 holds the
+model, and section 11 the two-pair revision of the detector on the
+schematic.
 `signoff sim signoff/andecap.toml BENCH --corner C` is written as BENCH/C,
 and the crossings of `make crossings` as BENCH/CROSSING. Unless noted, the
 runs are of the circuit of record at the commit that adds these notes.
@@ -1132,9 +1134,9 @@ network's own Q (4.94 at tt, 4.84 at slow, 5.03 at fast), with the
 trimmed code. Each ring runs for five periods of its resonance and at
 least 80 ns, at eight step phases, and the worst phase against the
 model's own passive ring is the figure. The figures below come from
-`make resonance` on the work tree of 28eeb64 (its documents aside),
-which gave the same CSV as three runs of the bench at the three corners
-side by side just before that commit. They are model
+`make resonance` on the circuits and model of 5cf9ed4, before the block
+runs' Tcl was tidied with the same decks, which gave the same CSV as three
+runs of the bench at the three corners side by side. They are model
 figures, and at slow the model is 1.35 dB from the transistors at 65 MHz
 (section 10.2).
 
@@ -1241,11 +1243,13 @@ so the fault moves the model and the typical ringing row catches it.
 
 ### 10.6 Sign-off run cost
 
-`taskset -c 0,1 bash .ci/run` on a clean clone of 28eeb64, on two cores
+`taskset -c 0,1 bash .ci/run` on a clean clone of 5cf9ed4, on two cores
 of this machine with `../shared` beside it, was green, with the macro's
-configuration SIGNOFF OPEN and the detector's SIGNOFF PASS. It took 79.1
-minutes of wall time and 151.7 CPU minutes (user and system time of the
+configuration SIGNOFF OPEN and the detector's SIGNOFF PASS. It took 78.8
+minutes of wall time and 149.5 CPU minutes (user and system time of the
 whole command), against 55.6 and 106.2 minutes for 759b656 (section 9.4).
+An earlier run of the same decks before the block runs' Tcl was tidied
+took 79.1 and 151.7 minutes.
 The model bench ran for 7.4, 6.6 and 6.8 minutes at tt, slow and fast,
 one process each, of which the trim takes about 1.5 minutes, the block
 runs about 2.5 and the eight transistor rings about 3.5; the model's own
@@ -1253,13 +1257,261 @@ rings take seconds. The two faults on the typical ringing row add one
 ringing run at tt each. Every row other than model_agreement read as in
 section 9.4, link_replica_wide took the typical row to 0.47 dB and
 link_half_width left it at 3.32 dB. The run stays inside the 160 CPU
-minutes of the budget, with 8 minutes to spare, so the next revision's
+minutes of the budget, with 10 minutes to spare, so the next revision's
 benches must pay for themselves.
 
-`bash .ci/run` on a fresh clone of 2a83bb6 (the block runs' Tcl tidied,
-the same decks) on all eight cores of this machine, with `../shared`
+`bash .ci/run` on a fresh clone of the same sources as 5cf9ed4 (committed
+before it, with these notes not yet written) on all eight cores of this machine, with `../shared`
 beside it, was green with the same figures in 28.7 minutes, but took
 166.3 CPU minutes, over the 160 of the budget. The same work costs more
 CPU time when eight runs share the machine than when two do; why was not
 analysed. The budget is therefore met on the two-core measure only, and
 the margin does not hold across the two ways of running.
+
+## 11 Two-pair revision on the schematic
+
+### 11.1 The revision
+
+The drawn detector misses the ringing row at slow, the quiescent row and
+the offset row for three causes found on its extraction (sections 8.7 to
+8.9): 0.63 pF of wiring on the nets that switch with the clock, the XOR
+doubler, whose windows depend on the quarter delay and which stops
+doubling at slow, and each line's precharged starving drain, which
+shares charge onto the ramp node. The revision replaces the doubler by
+two line pairs, one launched by each edge of CLK (C0) and one by each
+edge of a copy of CLK delayed by d (C90), gives every half-line a clean
+ramp, and lets four arbiters, one for each launch edge, write one
+set-reset state through short pulses. It stands in revision/ on the
+schematic, with estimated wire loads at the wiring budgets of the drawn
+core (C0 and C90 12 fF, line outputs 6 fF, ramp nodes 2.5 fF, arbiter
+regenerative and drain nodes 5 fF, other clock-rate nodes 2 fF), until
+it is drawn and replaces the first drawing in cells/. Its benches run
+with `signoff sim revision/revision.toml BENCH --corner C`, written here
+as BENCH/C; no row judges them.
+
+The blocks depart from the revised plan in three ways, reviewed as the
+plan was (design review, section 9). The hysteresis current is taken in
+the lines, which therefore take VBN and HYS (SW on the variable line,
+VSS on the constant one), and the comparator holds no hysteresis load.
+Each pair of half-lines that never ramp together (0P and 0N, 90P and 90N)
+shares one starving device that conducts all the time, steered by two
+cascodes whose gates switch just after each trip, so that the starving
+gate's charge on the shared VBP stays steady and no node precharged to
+the line's supply meets a ramp. The clock repeats every stage of the
+delayed path in the direct path, with the starving devices replaced by
+full-strength ones, so the gate delays cancel in d.
+
+### 11.2 Block benches
+
+The clock bench (revision/benches/clock.sp) loads C0 and C90 with two line
+inputs each and feeds the block from the filter's VBN with IBIAS at
+10 uA. Its figures at every corner and crossing are below, against the
+gap budget of 0.6 ns and d of 0.4 to 0.6 ns (clock/C).
+
+| Corner | d, rise / fall (ns) | Gaps d and 1 - d (ns) | C90 edges, rise / fall (ps) | Current (uA) |
+|---|---|---|---|---|
+| tt | 0.506 / 0.497 | 0.506, 0.507 | 70.7 / 58.9 | 148.9 |
+| slow | 0.523 / 0.526 | 0.526, 0.497 | 94.8 / 67.4 | 130.0 |
+| fast | 0.523 / 0.507 | 0.523, 0.492 | 62.6 / 56.3 | 176.0 |
+| slow_high | 0.510 / 0.499 | 0.510, 0.505 | 66.5 / 52.3 | 160.4 |
+| fast_low | 0.487 / 0.478 | 0.487, 0.527 | 76.0 / 66.6 | 138.7 |
+| fast_rc_high | 0.526 / 0.504 | 0.526, 0.488 | 62.7 / 56.3 | 176.0 |
+| slow_rc_low | 0.519 / 0.529 | 0.529, 0.501 | 94.8 / 67.4 | 129.9 |
+
+d holds within 0.48 to 0.53 ns everywhere. The clock draws 130 to 176 uA,
+of which about 52 uA at tt charges the loads of C0 and C90 and about
+30 uA the estimated 2 fF on each inner node. It puts 17 to 27 mV of
+ripple on the filter's VBN, which the VFILT sink, the replica's sink and
+IBA share; the effect on them has not been run. d moves by about 7 % for
+10 % of IBIAS, and CLK's duty passes straight into the gaps, so the
+datasheet states 45 to 55 %.
+
+The line bench (revision/benches/line.sp) runs both lines from the filter
+at code 16, with C0 and C90 made by the bench 0.5 ns apart, an arbiter's
+input load on every output and the 10 ohm FORCE source. The second cut's
+figures are below, the worst of the four half-lines (line/C).
+
+| Corner | Traverse (ps) | Slope (ps/mV) | h (mV) | Supply time constant (ps) | Constant / variable line (uA) |
+|---|---|---|---|---|---|
+| Budget | 350, 450, 300 | at least 0.8 | 8 to 12 | 50, 60, 50 | |
+| tt | 309 | 2.28 | 10.2 | 29 | 154 / 170 |
+| slow | 361 | 2.77 | 9.0 | 35 | 135 / 152 |
+| fast | 270 | 1.70 | 11.8 to 11.9 | 24 | 175 / 190 |
+| slow_high | 330 | 2.97 | 9.0 to 9.1 | 33 | 161 / 178 |
+| fast_low | 285 | 1.74 | 11.3 | 24 | 148 / 163 |
+| fast_rc_high | 270 | 1.71 | 11.8 to 11.9 | 27 | 175 / 191 |
+| slow_rc_low | 360 | 2.77 | 8.9 to 9.0 | 32 | 135 / 151 |
+
+Each line also draws 28 to 39 uA from VDD for its steering gates and local
+clock inverters. Every ramp starts from its reset level with no step, and
+every output is done within 466 ps of its launch and reset within 705 ps
+of its window's end at slow. At 200 and 300 mV of droop the variable
+output never comes within its window, which the arbiter reads as the
+later edge. The starving device, pfet_01v8 48 by 1 um, has a sigma Vt of
+0.85 mV (1.2 mV for the pair). Its headroom at slow is 0.196 V of Vds
+against 0.122 V of Vdsat on the constant line at the sense trip, and
+0.281 against 0.034 V on the variable line at 300 mV of droop. The sense
+stage's trip has a sigma of 7.7 mV over 40 samples at tt (a static sweep
+outside signoff), and over 30 samples at tt the lead between the lines
+divided by the slope has a sigma of 1.7 to 2.3 mV per half-line pair,
+against about 1.56 mV for the plan's 1.4 and 0.7 mV together.
+
+The comparator bench (revision/benches/comparator.sp) drives the eight
+pins through line-like drivers, loads SW and DUMP with the array's input
+stage, steps a pattern of sets and clears at the shortest gap of 0.4 ns,
+and stops the pins high and low. Three cuts were run. The first wrote the
+latch through NAND gates timed by a separate enable; the second ended each
+write pulse with the arbiter's own precharge and wrote a ratioed
+inverter pair, which is faster but is not the specification's NAND latch;
+the third merges the four set pulses and the four reset pulses before a
+cross-coupled NAND latch whose inputs are gates only, with SW and DUMP as
+copies of its set gate. The third cut stands. Its figures beside the
+second's are below (comparator/C).
+
+| Figure | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| Constant edge to SW set (ps) | 250, 300, 200 | 322 (271) | 449 (392) | 262 (213) |
+| Constant edge to SW clear (ps) | 250, 300, 200 | 372 (263) | 514 (362) | 301 (212) |
+| Write pulse of one arbiter (ps) | under 400 | 204 (241) | 308 (364) | 159 (189) |
+| Both latch inputs low together (ps) | 0 | 0 (0) | 289 (0) | 0 (0) |
+| Latch outputs on one side, longest (ps) | a gate delay | 86 (51) | 129 (101) | 81 (34) |
+| DUMP ahead of SW, least (ps) | above 0 | 8.2 (3.6) | 10.6 | 7.5 |
+| Clock-loss clear after the last edge (ns) | about 3 | 2.65 (2.55) | 4.25 (3.85) | 2.08 (2.13) |
+| Current with edges every 0.5 ns (uA) | | 326 (264) | 239 (228) | 400 (311) |
+
+At the crossings the third cut sets SW in 262 to 449 ps and clears it in
+301 to 514 ps. The flip skew's sigma over 12 samples at tt is 1.9 to
+3.0 ps per arbiter over 11 samples, against 1.5 ps; in sample 9 arbiter
+0N flipped beyond the pattern's 15 ps skew, which no later run has
+confirmed. In the second cut the input pair and the regenerative nfets
+set the skew about equally (0.1 ps per mV of threshold each). At rest
+the second cut's 264 uA went to the losing side's recharge after each
+write (130 uA), the reset decision inverter (56 uA), the enable's
+recharge (55 uA) and the clock-loss refresh (25 uA); the third cut adds
+the merged reset node, which switches on every decision.
+
+### 11.3 The revision in the macro
+
+With the clock's first cut, the lines' second and the comparator's third,
+the code law solved again and the array unchanged, the macro benches give
+the figures below on the schematic (BENCH/C on revision/revision.toml).
+The first drawing's extracted figures of section 10.6 stand beside them
+where a row judges the same quantity.
+
+| Bench and figure | tt | slow | fast | First drawing, extracted |
+|---|---|---|---|---|
+| ringing, suppression (worst of eight phases) | 3.84 dB | 3.62 dB | 4.63 dB | 3.33, 1.25, 3.37 dB |
+| ringing, 40 mV crossing to S3 at half current (worst phase) | 1.36 ns | 1.93 ns | 1.50 ns | |
+| trim at 27 C (code) | 39.0 mV (21) | 40.0 mV (19) | 39.5 mV (23) | |
+| codes, V_SW at codes 0 and 31, largest and smallest step | 17.9 and 77.1 mV, 6.7 and 0.4 mV | | | 19.2 and 90.5 mV, 10.5 and 0.4 mV |
+| ramp, V_SW at codes 0 and 31 | 19.2 and 78.2 mV | 22.7 and 80.9 mV | 17.5 and 72.5 mV | |
+| idle, quiescent current | 923 uA | | | 1157.4 uA |
+| detector, first SW after a step 50 to 300 mV below VFILT | 1.24 to 1.44 ns, held | 1.38 to 1.82 ns, held | 1.02 to 1.08 ns, held | |
+| startup, settling after power-up | 106.2 ns | 77.6 ns | 117.2 ns | 77.5, 54.1, 92.6 ns |
+| startup, SW low after the clock stops low and high | 2.9 and 3.9 ns | 4.9 and 5.8 ns | 2.2 and 3.2 ns | |
+| second_step, worst of four spacings | 4.04 dB | 3.00 dB | 5.27 dB | 3.31, -3.14, 4.64 dB |
+
+The ramp figures were read with the second cut of the comparator; the
+others with the third. On the schematic the revision meets 3 dB at every
+corner, and at tt its code law meets every code row of the specification
+(17.9 to 77.1 mV in 0.1 mV steps, every step positive and none above
+6.7 mV), where the first drawing's extraction misses code_step. It draws
+923 uA, more than twice the row, and it settles 6 and 17 ns too late
+after power-up at tt and fast: the larger base resistor lengthens the
+filter's time constant, which the start-up assist, timed for the first
+drawing's filter, no longer covers. At slow the clock-loss clear takes
+4.9 and 5.8 ns against 4 ns. At slow the ringing bench finds no release
+latency in any phase, because the rail had not come back above the
+40 mV level within the read; this was not examined further. The revision
+is not drawn, so none of these figures counts for a row (section 11.1).
+
+### 11.4 A second load step
+
+The ringing bench with a second 30 mA step 15, 30, 45 and 60 ns after
+the first (second_step/C, outside CI), each read over 80 ns after the
+second step against the passive 200 pF under the same two steps, gives
+the figures below. The first drawing was run extracted, on
+signoff/andecap.toml, and the revision on its schematic.
+
+| Spacing | First drawing, tt / slow / fast | Revision, tt / slow / fast |
+|---|---|---|
+| 15 ns | 4.82 / 3.85 / 6.29 dB | 6.51 / 4.28 / 6.02 dB |
+| 30 ns | 4.17 / 0.20 / 5.85 dB | 5.06 / 3.79 / 6.18 dB |
+| 45 ns | 3.31 / -3.14 / 4.72 dB | 4.35 / 3.00 / 5.65 dB |
+| 60 ns | 3.45 / -1.58 / 4.64 dB | 4.04 / 3.88 / 5.27 dB |
+
+The plan's estimate gave about 2.2 dB at tt and 1.2 dB at slow for a
+second step 25 to 40 ns after the first. The first drawing's slow corner
+is worse than the passive array from 45 ns, where the refill has left
+the halves partly empty and the slow detector's late first decision
+meets them. The revision, whose slow corner sets the link within 2 ns of
+the 40 mV crossing, stays at 3 dB or better. No row covers this case.
+
+### 11.5 Design failures met
+
+42. A quarter delay ramped on a 2 by 2 um MIM at 20 uA fell only to
+    0.71 V in its half-period, because the ramp node carried about 17 fF,
+    and C90 never toggled. The ramps now run at 30 uA on an nfet gate,
+    whose oxide moves less over the corners than a small MIM.
+43. Equal timing gates on both ramps of the clock gave d of 0.61 ns on the
+    rising and 0.68 ns on the falling CLK edge at tt. VBN sits about
+    10 mV lower while the first ramp runs, because the starving sources
+    couple into it, so that ramp drew 27 uA against 29 uA. The two gates
+    now differ in length.
+44. Plain buffers in place of C0's copies of the delayed path spread d
+    from 0.60 to 0.72 ns over the corners. C0's path now repeats every
+    stage with a full-strength device in place of each starving one.
+45. The first cut of the lines took 511 ps to traverse at tt with h of
+    5 mV and a supply time constant of 110 ps: the sense stage tripped
+    near 1 V and the starving gates loaded VL with about 1 pF. An lvt
+    sense nfet, wider select switches and a smaller local MIM fixed it.
+46. The supply select's time constant reached 310 to 730 ps at slow,
+    because its 0.42 um SELB inverter took nanoseconds to turn the
+    FORCE switch on. It is now 2 by 1 um.
+47. FORCE steps moved the constant line's traverse by up to 100 ps: the
+    variable line's starving gates couple VL into the shared VBP, which
+    recovers over tens of ns. The line bench now reads each lag against
+    the constant line in the same window; the coupling itself remains
+    and counts in trim.
+48. The first cut's lines drew 226 to 369 uA each, because every starving
+    device conducted all the time into its reset device or its bypass.
+    The second cut shares one starving device between the two half-lines
+    of a pair, steered by cascodes that switch just after each trip, so
+    its current always charges a ramp.
+49. Cascodes steered by the clocks, with the reset on the clock, gave a
+    traverse of 484 ps and h of 19 to 22 mV at tt: the retiring half's
+    reset drained the starving drain while its cascode was still on, and
+    each steering edge lifted the drain by 50 mV. The steering gates now
+    follow the trips.
+50. Keepers holding each tripped ramp at VL fought its reset, which took
+    858 ps, and cost 5 to 8 uA each. They were removed, and the
+    hysteresis current now comes from the pair's starving drain, so it
+    never discharges a tripped ramp (design review, R5.4).
+51. With a 0.15 um cascode the starving drain rose 0.1 to 0.14 V during
+    each ramp and its 25 fF took part of the ramp current. The cascode is
+    0.25 um long and the sense stage trips lower.
+52. The first comparator cut fed the regenerative nodes straight into
+    five-input NAND gates and set SW in 480 ps and cleared it in 640 ps
+    at tt, because a sky130 pfet conducts only once the slowly falling
+    node is below about 0.7 V. Decision inverters came in between.
+53. At slow an enable node charged through a minimum pfet reached 0.64 V
+    in 1 ns, and the arbiters never evaluated. The enable was rebuilt,
+    and from the second cut the decision itself ends the write pulse.
+54. The first comparator cut drew 427 uA at rest, mostly in the enable's
+    buffers, the losing sides' recharge and the write gates. The second
+    cut ends each write with the arbiter's own precharge (264 uA).
+55. An nfet source follower writing SW high stalled below the supply at
+    1.62 V (394 to 425 ps at slow) and was replaced by a pfet write.
+56. Capacitor lines whose node name ran into the value were ignored by
+    ngspice without an error, which made intermediate comparator figures
+    about 20 ps and 25 uA too good. They were found and fixed before any
+    recorded run.
+57. Without a release assist the merged set input of the NAND latch stayed
+    low for about 400 ps at tt (four pfets in series against about
+    30 fF), so a reset at the shortest gap met a held set. A 3 um pfet
+    gated by STATE_N now pulls it back once the latch has flipped.
+58. With the lines' current 40 % lower after their second cut, code 31
+    read only 58 mV at tt. The base was lengthened from 1.81 to 2.5 um
+    and the units from 0.48 to 1.06 um, which gave 70.7 mV, less than
+    the base's length suggests because its contacts do not scale; 2.9 um
+    and 1.09 um give 77.1 mV at code 31 and 17.9 mV at code 0.
