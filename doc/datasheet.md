@@ -22,7 +22,10 @@ for each CLKD edge races the two line edges and writes one set-reset
 state, and SW is asserted once the variable line is no longer the faster.
 This happens when the droop reaches V_SW, the constant line's supply
 current times the filter resistance R(code). A filter segment switched by
-SW and a load in the comparator give the threshold its hysteresis. DUMP,
+SW and a load in the comparator give the threshold its hysteresis. On the
+drawn detector the latches of the two CLKD edges decide at different
+droops, so over a band of droop above V_SW, SW and the dump toggle at the
+clock rate; the hysteresis does not cover that band. DUMP,
 an early copy of the state, starts opening the parallel switches S1 and
 S2. The series link S3 is metered from a bias current (IBA), so one
 decision moves only part of the array's charge, and the return to parallel
@@ -92,7 +95,7 @@ The pins of the macro are listed below.
 | CODE4 to CODE0 | input     | static trim code, V_SW rises with code |
 | TEST           | input     | 1 feeds the variable line from FORCE (trim), 0 in operation |
 | FORCE          | input     | variable line supply in test mode |
-| SW             | output    | 1 while the series link is driven |
+| SW             | output    | 1 while the series link is driven; on the drawn detector the latches of the two CLKD edges decide at different droops, so over a band of droop above V_SW, SW and the dump toggle at the clock rate, which the hysteresis does not cover |
 
 ## 4 Operating conditions
 
@@ -115,7 +118,7 @@ the passive 200 pF in place the tank resonates near 65 MHz.
 | --------------------------- | ----- |
 | Package                     | 10 nH in series with 0.82 ohm (Q of 5 at 65 MHz) |
 | Other on-chip capacitance   | 400 pF |
-| Load step                   | 30 mA with a 1 ns edge |
+| Load step                   | 30 mA increase of the load current, with a 1 ns edge |
 | Passive reference           | 200 pF in place of the macro |
 | Ripple for the immunity row | 15 mV peak at the rail, 65 MHz |
 
@@ -145,7 +148,9 @@ present macro.
 
 The ringing testbench trims the macro at 27 C, rings the passive 200 pF,
 and then steps the load at eight phases over one 2 ns clock period. The
-worst phase is the row's figure. The results are listed below.
+worst phase is the row's figure. The row is for a load step up. After a
+load release the first overshoot is not damped, and the row does not
+hold. The results are listed below.
 
 | Row                 | Limit                                          | tt      | slow    | fast    | Met |
 | ------------------- | ---------------------------------------------- | ------- | ------- | ------- | --- |
@@ -269,7 +274,9 @@ current at tt, 1.8 V and 27 C at code 16 with the clock running, IBIAS
 included, averaged over 100 clock periods. Start-up is the time from VDD
 reaching 1.62 V in a 20 ns power-up ramp until SW is low and VFILT within
 5 mV of its final level, and SW must also stay low through a 200 ns clock
-stop.
+stop. The start-up figures hold with IBIAS rising with VDD over the
+power-up ramp (0.5 pF on the pin). With IBIAS already flowing when the
+rail rises, start-up at slow does not meet this row.
 
 | Row             | Limit                                   | tt        | slow     | fast     | Met |
 | --------------- | --------------------------------------- | --------- | -------- | -------- | --- |
