@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff layout plots ringing sim crossings resonance pending clean
+.PHONY: check test signoff layout wires plots ringing sim crossings resonance pending clean
 
 check: test signoff
 
@@ -25,15 +25,22 @@ build/gds/andecap_detector.gds: layout/andecap_detector.tcl
 	test -s build/layout/andecap_detector.gds || { tail -20 build/layout/magic.log; exit 1; }
 	cp build/layout/andecap_detector.gds $@
 
+# The schematic's estimated wire loads, generated from the extraction of
+# the drawn detector (layout/wires.tcl); the benches add them wherever the
+# detector is simulated from its schematic
+wires: layout
+	signoff extract signoff/andecap.toml andecap_detector
+	tclsh layout/wires.tcl build/extracted/andecap_detector.spice > cells/andecap_detector.wires
+
 # The datasheet's plots: the layout from the GDS (KLayout's Python module),
 # and the curves, in a venv of their own, from the run folders that
 # "signoff sim signoff/andecap.toml ringing --corner slow",
-# "signoff sim signoff/andecap.toml codes --corner tt" and make resonance
-# leave
+# "signoff sim signoff/andecap.toml codes_schematic --corner tt" and make
+# resonance leave
 PYTHON_EXE ?= python3
 PLOT_VENV  := build/plotenv
 RING_RUN   := build/signoff/andecap.sim.ringing/spec/ringing/slow
-CODES_RUN  := build/signoff/andecap.sim.codes/spec/codes/tt
+CODES_RUN  := build/signoff/andecap.sim.codes_schematic/spec/codes_schematic/tt
 
 $(PLOT_VENV)/bin/python:
 	python3 -m venv $(PLOT_VENV)

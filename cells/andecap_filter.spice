@@ -10,24 +10,25 @@
 
 * Base segment in high-resistance poly, whose resistance moves 4 % from
 * 27 C to 105 C against 9 % for a triode PMOS.
-* The law is solved for the extracted detector, whose constant line draws
-* its switching charge from VFILT through the bank (design notes, section
-* 8): every conductance of the bank is 2.93 times the schematic's first
-* solution (1.83 for the drawn wiring, 1.6 more for the line's output
-* stages sized for it; the code units 1.3 times more again, to bring
-* code 0 low enough at fast). 2.85 um is the nearest width the kit's
-* generator draws; 1.81 um long.
-XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=1.81
+* The law is solved for the detector's schematic with its wire loads, at
+* tt: the constant line draws its switching charge, most of it for drawn
+* wiring, from VFILT through the bank, and V_SW stands about 6 mV above
+* the drop there (3 to 4 mV on the extraction). Against the law before,
+* code 31's conductance is 1.15 times and code 0's 1.22 times, so code 0
+* reads under 20 mV and code 31 over 75 mV in both views (design notes,
+* section 12). 2.85 um is the nearest width the kit's generator draws;
+* 1.41 um long.
+XRB   VDD   VFILT VSS sky130_fd_pr__res_high_po_2p85 l=1.41
 
 * Triode PMOS segments, all at one length so that conductance scales with
 * width. A 1 on a code bit turns its segment off. The unit is about a
-* seventh of the base on the extraction. 0.48 um long, so that the units
-* keep the 4.2 um width of the drawn row.
-XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=0.48 ad=1.22 as=1.22 pd=8.98 ps=8.98
-XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4   l=0.48 ad=2.44 as=2.44 pd=17.4 ps=17.4
-XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8   l=0.48 ad=4.87 as=4.87 pd=34.2 ps=34.2
-XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=33.6  l=0.48 ad=9.74 as=9.74 pd=67.8 ps=67.8
-XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=67.2  l=0.48 ad=19.5 as=19.5 pd=135 ps=135
+* sixth of the base. 0.38 um long, so that the units keep the 4.2 um
+* width of the drawn row.
+XR0   VFILT CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=4.2   l=0.38 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XR1   VFILT CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.4   l=0.38 ad=2.44 as=2.44 pd=17.4 ps=17.4
+XR2   VFILT CODE2 VDD VDD sky130_fd_pr__pfet_01v8 w=16.8   l=0.38 ad=4.87 as=4.87 pd=34.2 ps=34.2
+XR3   VFILT CODE3 VDD VDD sky130_fd_pr__pfet_01v8 w=33.6  l=0.38 ad=9.74 as=9.74 pd=67.8 ps=67.8
+XR4   VFILT CODE4 VDD VDD sky130_fd_pr__pfet_01v8 w=67.2  l=0.38 ad=19.5 as=19.5 pd=135 ps=135
 
 * Hysteresis segment, on while SW is asserted, longer than a unit so that
 * the hysteresis stays where the schematic set it

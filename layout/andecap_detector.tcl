@@ -794,7 +794,7 @@ proc filter_rows {} {
     }
     # Bank: 4.2 um units at one length, binary weighted, in one row with a
     # dummy unit (all terminals on VDD) at each end
-    set unit {pfet 4.2 0.48}
+    set unit {pfet 4.2 0.38}
     set bank [list VDD [list XDUM1 {*}$unit VDD VDD VDD]]
     foreach {bit units} {0 1 1 2 2 4 3 8 4 16} {
         for {set k 1} {$k <= $units} {incr k} {
@@ -819,7 +819,7 @@ proc passive_rows {} {
         {- {XRD1 r0p35 8 CKT RD1} {XRD2 r0p35 8 D1 RD2}}
     }
     row res {
-        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 1.81 VDD VFILT}}
+        {- {XRT r0p35 43 TIMER VSS} {XRBN r0p35 21 IBIAS VBN} {XRB r2p85 1.41 VDD VFILT}}
     }
     row caps_small {
         {- {XCBP mim 27.6 27.6 2 1 VBP VFILT} {XCT mim 22 22 1 1 TIMER VDD}

@@ -25,6 +25,14 @@ namespace eval macro {
     # The folder that holds the detector's wiring when it is not drawn
     variable wiring      cells
 
+    # "schematic" simulates the detector's schematic even where the netlist
+    # holds the drawn detector
+    variable view        ""
+
+    # The detector's blocks, and the schematic's estimated wire loads
+    variable blocks      {andecap_filter andecap_doubler andecap_delay_line andecap_comparator}
+    variable wires       cells/andecap_detector.wires
+
     # Series link current, read on the limiter fingers of the array
     variable link_fingers {a b c d e f g h i j k l}
     variable link_model   sky130_fd_pr__nfet_01v8_lvt
@@ -53,11 +61,31 @@ proc macro::setup {} {
             error "macro: cannot read $file"
         }
     }
-    # Whether the netlist holds the drawn detector, read once a run
+    # Read once a run: whether the netlist holds the drawn detector (flat,
+    # with no block of its schematic) or the schematic's. The schematic is
+    # simulated with its estimated wire loads, from a copy of the netlist
+    # without the detector and its blocks, which come from cells/ with the
+    # loads added to the detector's wiring.
+    variable view
+    variable blocks
     variable drawn
+    variable wired
+    variable source $netlist
     set fh [open $netlist]
-    set drawn [regexp -nocase -line {^\.subckt\s+andecap_detector\s} [read $fh]]
+    set text [read $fh]
     close $fh
+    set detector [regexp -nocase -line {^\.subckt\s+andecap_detector\s} $text]
+    set schematic [regexp -nocase -line {^\.subckt\s+andecap_comparator\s} $text]
+    set drawn [expr {$detector && !$schematic && $view ne "schematic"}]
+    set wired [expr {$detector && !$drawn}]
+    if {$view eq "schematic" && !$detector} {
+        error "macro: the netlist holds no detector, so there is no drawn one to replace"
+    }
+    if {$wired} {
+        set source [file join $dir netlist.spice]
+        write_file $source [drop_subckts $text [list andecap_detector {*}$blocks]]
+        write_file [file join $dir andecap_detector.wired.spice] [wired_detector]
+    }
     ngspice::number "SIGNOFF_VDD" $vdd
     ngspice::number "SIGNOFF_TEMP" $temp
 }
@@ -66,19 +94,86 @@ proc macro::setup {} {
 # array's input stage in place of the array (signoff/andecap_detector.toml).
 # "revision" takes the detector's wiring from revision/cells, where its next
 # revision stands on the schematic (revision/revision.toml).
+# "schematic" simulates the detector's schematic with its estimated wire
+# loads where the netlist holds the drawn detector.
 proc macro::arguments {argv bench} {
     variable wrapper
     variable wiring
+    variable view
     foreach word $argv {
         switch -- $word {
-            alone    {set wrapper benches/detector_alone.spice}
-            revision {set wiring revision/cells}
+            alone     {set wrapper benches/detector_alone.spice}
+            revision  {set wiring revision/cells}
+            schematic {set view schematic}
             default {
-                puts stderr "usage: tclsh benches/$bench ?alone? ?revision?"
+                puts stderr "usage: tclsh benches/$bench ?alone? ?revision|schematic?"
                 exit 1
             }
         }
     }
+    if {$view eq "schematic" && $wiring ne "cells"} {
+        puts stderr "usage: tclsh benches/$bench: revision and schematic exclude each other"
+        exit 1
+    }
+}
+
+proc macro::write_file {path text} {
+    set fh [open $path w]
+    puts -nonewline $fh $text
+    close $fh
+}
+
+# A netlist's text without the named subcircuits
+proc macro::drop_subckts {text names} {
+    set kept {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase {^\.subckt\s+(\S+)} $line -> name]
+            && [string tolower $name] in $names} {
+            set inside 1
+        }
+        if {!$inside} {
+            lappend kept $line
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        }
+    }
+    return [join $kept \n]
+}
+
+# The detector's schematic with one capacitor to VSS for each net of the
+# wire-load table, placed inside the detector, where a block's net is
+# reached as xcomp.set_a_n
+proc macro::wired_detector {} {
+    variable root
+    variable wires
+    set fh [open [file join $root $wires]]
+    set table [read $fh]
+    close $fh
+    set loads {}
+    set index 0
+    foreach line [split $table \n] {
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "macro: unread line in $wires: $line"
+        }
+        lassign $line net ff
+        lappend loads [format "CWIRE%d %s VSS %.4gf" [incr index] $net $ff]
+    }
+    if {$index == 0} {
+        error "macro: no wire load in $wires"
+    }
+    set fh [open [file join $root cells andecap_detector.spice]]
+    set text [read $fh]
+    close $fh
+    set count [regsub -nocase -line {^\.ends\s+andecap_detector\s*$} $text \
+        "* Estimated wire loads ($wires)\n[join $loads \n]\n&" text]
+    if {$count != 1} {
+        error "macro: no end of andecap_detector in cells/andecap_detector.spice"
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------------
@@ -91,10 +186,19 @@ proc macro::include_lines {temp} {
     variable netlist
     variable wrapper
     variable wiring
-    set lines [list ".include $header" ".include $netlist"]
-    # The detector's wiring is included unless the netlist holds the drawn
-    # detector
-    if {![drawn]} {
+    variable source
+    variable wired
+    variable blocks
+    variable dir
+    set lines [list ".include $header" ".include $source"]
+    # The detector's schematic with its wire loads, or its wiring alone
+    # where the netlist holds its blocks and no detector
+    if {$wired} {
+        foreach block $blocks {
+            lappend lines ".include [file join $root cells $block.spice]"
+        }
+        lappend lines ".include [file join $dir andecap_detector.wired.spice]"
+    } elseif {![drawn]} {
         lappend lines ".include [file join $root $wiring andecap_detector.spice]"
     }
     lappend lines ".include [file join $root $wrapper]"
