@@ -498,6 +498,11 @@ were run on the first cut, DR12 to R4.4 on the latency revision.
    * - R4.1 to R4.4
      - See section 6.
      - R4.1 and R4.4 stay open.
+   * - Code law view
+     - ``codes_schematic`` at tt, wire loads from the extraction: 18.6
+       to 82.3 mV, steps 0.3 to 10.1 mV; extracted 16.4 to 80.0 mV, law
+       solved for both (design notes, section 12).
+     - Span and monotonic held; code_step open.
 
 
 9 Review of the two-pair revision

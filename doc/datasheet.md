@@ -34,7 +34,8 @@ is a metered refill. V_SW is trimmed on each die to 40 mV through the
 
 All blocks are transistor-level SPICE schematics. The detector is drawn in
 Magic from the PDK's device generators and is simulated from its
-extraction in the macro testbenches. The array is still a schematic with
+extraction in the macro testbenches; the code law is also read on its
+schematic with estimated wire loads taken from that extraction. The array is still a schematic with
 estimated wire loads. On the extracted detector the macro does not yet
 meet the suppression row at the slow corner, nor the trim, code step,
 offset and quiescent rows (section 5). A real-number model of the
@@ -133,12 +134,12 @@ seeds.
 
 ## 5 Electrical characteristics
 
-Unless a figure names another run, it comes from the sign-off run in `bash
-.ci/run` on two cores on a clean clone of 759b656 (called the 759b656 run
-below), with the detector extracted and the array on its schematic. The
-circuits and layout of that run are those of 80f0229, and later commits
-changed only the testbenches, their Tcl and the documents. The limits are
-the specification's. Older figures of the latency revision's schematic,
+Unless a figure names another run, it comes from the signoff run of both
+configurations on the work tree of 8b1360d (`make signoff` on all eight
+cores, called the 8b1360d run below), with the detector extracted and the
+array on its schematic; the rows whose names end in _schematic read the
+detector's schematic with its estimated wire loads (section 5.3). The
+limits are the specification's. Older figures of the latency revision's schematic,
 with estimated wire loads, come from `bash .ci/run` at 95f9c5c and are
 given where the present circuit has no schematic figure. They belong to a
 circuit whose stages have since been resized, so they do not describe the
@@ -154,10 +155,10 @@ hold. The results are listed below.
 
 | Row                 | Limit                                          | tt      | slow    | fast    | Met |
 | ------------------- | ---------------------------------------------- | ------- | ------- | ------- | --- |
-| suppression_typical | at least 3 dB                                  | 3.33 dB |         |         | yes |
-| suppression         | at least 3 dB                                  | 3.33 dB | 1.25 dB | 3.37 dB | no, at slow |
+| suppression_typical | at least 3 dB                                  | 3.32 dB |         |         | yes |
+| suppression         | at least 3 dB                                  | 3.32 dB | 1.25 dB | 3.37 dB | no, at slow |
 | loop_settles        | 0 SW toggles from 300 to 400 ns after the step | 0       | 0       | 0       | yes |
-| suppression_stretch | at least 6 dB (stretch)                        | 3.33 dB | 1.25 dB | 3.37 dB | no, gates nothing |
+| suppression_stretch | at least 6 dB (stretch)                        | 3.32 dB | 1.25 dB | 3.37 dB | no, gates nothing |
 
 The suppression row is not met at slow, where the worst phase gives
 1.25 dB against 3 dB. At slow the falling half-lines do not finish inside
@@ -165,23 +166,20 @@ their CLKD window, so one latch decides once a nanosecond (design notes,
 sections 8.7 to 8.9). On the schematic of the latency revision the same
 row gave 4.62, 3.74 and 4.11 dB.
 
-The phases at slow are listed below, from `signoff sim
-signoff/andecap.toml ringing --corner slow` on the work tree of 1e82d7b
-(extracted detector, schematic array). The trim landed at code 23,
-40.5 mV, and the passive ring gave 173.09 mV peak-to-peak. These figures
-agree with the 759b656 run in the worst phase, the spread of 1.25 to
-3.89 dB and the late first SW of phases 0 and 7 (section 10).
+The phases at slow are listed below, from the ringing bench in the
+8b1360d run (extracted detector, schematic array). The trim landed at
+code 25, 40.0 mV, and the passive ring gave 173.09 mV peak-to-peak.
 
 | Phase | Peak-to-peak | Suppression | First SW after the step | Latency to the link |
 | ----- | ------------ | ----------- | ----------------------- | ------------------- |
-| 0     | 145.21 mV    | 1.53 dB     | 20.17 ns                | 1.39 ns |
-| 1     | 149.91 mV    | 1.25 dB     | 3.82 ns                 | 3.01 ns |
-| 2     | 148.72 mV    | 1.32 dB     | 3.60 ns                 | 2.79 ns |
-| 3     | 140.27 mV    | 1.83 dB     | 3.36 ns                 | 2.55 ns |
-| 4     | 130.30 mV    | 2.47 dB     | 3.12 ns                 | 2.30 ns |
-| 5     | 118.96 mV    | 3.26 dB     | 2.86 ns                 | 2.04 ns |
-| 6     | 110.66 mV    | 3.89 dB     | 2.60 ns                 | 1.78 ns |
-| 7     | 148.18 mV    | 1.35 dB     | 20.35 ns                | 1.50 ns |
+| 0     | 145.52 mV    | 1.51 dB     | 20.14 ns                | 1.38 ns |
+| 1     | 149.85 mV    | 1.25 dB     | 3.82 ns                 | 3.01 ns |
+| 2     | 148.61 mV    | 1.32 dB     | 3.60 ns                 | 2.79 ns |
+| 3     | 140.13 mV    | 1.83 dB     | 3.36 ns                 | 2.55 ns |
+| 4     | 130.16 mV    | 2.48 dB     | 3.12 ns                 | 2.30 ns |
+| 5     | 118.83 mV    | 3.27 dB     | 2.86 ns                 | 2.04 ns |
+| 6     | 110.63 mV    | 3.89 dB     | 2.60 ns                 | 1.78 ns |
+| 7     | 148.39 mV    | 1.34 dB     | 20.33 ns                | 1.50 ns |
 
 In phases 0 and 7 SW first rose about 20 ns after the step, past the first
 trough. Latency runs from the rail's 40 mV crossing to the series link
@@ -189,9 +187,8 @@ carrying half its first peak.
 
 ![Rail voltage VDD after the load step at slow, passive 200 pF and the active macro at its worst phase](ring.png)
 
-doc/plots.py generated this plot from the run folders of `signoff sim
-signoff/andecap.toml ringing --corner slow` on the work tree of 1e82d7b
-(extracted detector, schematic array).
+doc/plots.py generated this plot from the ringing bench's run folders at
+slow in the 8b1360d run (extracted detector, schematic array).
 
 ### 5.2 Threshold after trim
 
@@ -201,15 +198,15 @@ at each corner.
 
 | Row                          | Limit                               | tt                                 | slow                                 | fast                                 | Met |
 | ---------------------------- | ----------------------------------- | ---------------------------------- | ------------------------------------ | ------------------------------------ | --- |
-| trim_landing                 | 35 to 45 mV                         | 6 of 6 samples within the limit    | 5 of 6, sample 1 at 47.0 mV (code 0) | 5 of 6, sample 6 at 47.0 mV (code 0) | no |
-| held_over_temperature        | 28 to 52 mV with the 27 C code held | 35.0 mV at -40 C, 43.5 mV at 105 C |                                      |                                      | yes |
-| trim_landing, detector alone | 35 to 45 mV                         | 39.5 to 40.5 mV at every corner    |                                      |                                      | yes |
+| trim_landing                 | 35 to 45 mV                         | 5 of 6, sample 5 at 53.5 mV (code 0) | 6 of 6 samples within the limit    | 5 of 6, sample 5 at 62.0 mV (code 0) | no |
+| held_over_temperature        | 28 to 52 mV with the 27 C code held | 36.0 mV at -40 C, 44.0 mV at 105 C   |                                    |                                      | yes |
+| trim_landing, detector alone | 35 to 45 mV                         | 40.5 mV                              | 40.0 mV                            | 39.5 mV                              | yes |
 
 The trim_landing row is not met. The 16 samples within the limit land at
-37.5 to 45.0 mV, and fast sample 1 lands at 45.0 mV on code 0. V_SW stands
-9 to 11 mV above the filter drop at fast and 18 to 19 mV at slow (design
-notes, section 8.9), so a sample with a positive offset leaves no code low
-enough. At slow the code steps near 40 mV reach 4.5 mV and more, so a
+37.5 to 45.0 mV; slow samples 2 and 3 land at 40.5 and 45.0 mV on code 0.
+The untrimmed offset spreads V_SW at code 16 over 60 mV across the
+samples (section 5.4), so a sample with a large positive offset leaves no
+code low enough. At slow the code steps near 40 mV reach several mV, so a
 sample can also land up to 2.5 mV from 40 mV (design notes, section 9.4).
 The detector alone is trimmed with SW loaded by the array's input stage,
 in the sign-off configuration of the drawn detector, which passes. On the
@@ -217,38 +214,41 @@ schematic of the latency revision the 18 samples landed at 38.0 to
 43.0 mV, and the held code read 35.5 and 44.5 mV.
 
 The stretch row untrimmed_mid (untrimmed V_SW at mid code within 25 to
-55 mV at every corner) has no figure recorded for the 759b656 run.
+55 mV at every corner) reads 26.5, 22.5 and 34.0 mV at tt, slow and fast,
+missed at slow; it gates nothing.
 
 ### 5.3 Code law
 
-The code law is read at tt, each code in 0.1 mV steps. The rows are listed
-below.
+The code law is read at tt, each code in 0.1 mV steps, in two views: on
+the detector's schematic with estimated wire loads, as the specification
+judges it (rows ending in _schematic), and on the extracted detector (the
+specification's rows as the sign-off configuration reads them). The
+estimated wire loads are each net's wiring from the extraction of the
+drawn detector, summed and taken to VSS (cells/andecap_detector.wires,
+generated by layout/wires.tcl). The rows are listed below.
 
-| Row            | Limit                       | tt      | Met |
-| -------------- | --------------------------- | ------- | --- |
-| code_span_low  | at most 20 mV at code 0     | 19.2 mV | yes |
-| code_span_high | at least 75 mV at code 31   | 90.5 mV | yes |
-| code_monotonic | smallest step at least 0 mV | 0.4 mV  | yes |
-| code_step      | largest step at most 8 mV   | 10.5 mV | no |
+| Row            | Limit                       | Schematic | Extracted | Met |
+| -------------- | --------------------------- | --------- | --------- | --- |
+| code_span_low  | at most 20 mV at code 0     | 18.6 mV   | 16.4 mV   | yes |
+| code_span_high | at least 75 mV at code 31   | 82.3 mV   | 80.0 mV   | yes |
+| code_monotonic | smallest step at least 0 mV | 0.3 mV    | 0.4 mV    | yes |
+| code_step      | largest step at most 8 mV   | 10.1 mV   | 9.9 mV    | no |
 
-The code_step row is not met. The top step is 10.5 mV against 8 mV. With
+The code_step row is not met in either view; the top step, from code 30
+to code 31, is 10.1 mV on the schematic and 9.9 mV on the extraction. With
 code 0 at 20 mV or below and code 31 at 75 mV or above, the hyperbolic law
-of a parallel bank has a top step of at least about 6 mV, and the bank's
-units were widened to bring code 0 low at fast (section 10). The
-specification judges the code law on the schematic. The sign-off
-configuration reads it on the extracted detector, the stricter of the two,
-and no run of the present schematic is recorded for it. The schematic of
-the latency revision gave 18.2 to 81.15 mV with a top step of 7.45 mV.
+of a parallel bank has a top step of at least about 6 mV. V_SW stands 5.6
+to 6.0 mV above the filter drop VDD - VFILT on the schematic and 3.4 to
+4.0 mV on the extraction, and one law must keep code 0 under 20 mV on the
+former and code 31 over 75 mV on the latter (design notes, section 12).
+On the extraction 40 mV falls between code 23 (37.8 mV) and code 24
+(40.4 mV).
 
-![V_SW against code at tt, with the limits of the code law](codes.png)
+![V_SW against code at tt on the schematic with estimated wire loads, with the limits of the code law](codes.png)
 
-doc/plots.py generated this plot from the printed lines of `signoff sim
-signoff/andecap.toml codes --corner tt` on the work tree of 1e82d7b
-(extracted detector, schematic array). That run gave the figures of the
-759b656 run: 19.2 mV at code 0, 90.5 mV at code 31, a smallest step of
-0.4 mV and a top step of 10.5 mV, from code 30 to code 31. In it 40 mV
-falls between code 21 (39.4 mV) and code 22 (41.7 mV), and V_SW stands 3.5
-to 4.2 mV above the filter drop VDD - VFILT at rest.
+doc/plots.py generated this plot from the printed lines of the
+codes_schematic bench in the 8b1360d run (schematic detector with
+estimated wire loads, schematic array).
 
 ### 5.4 Offset
 
@@ -257,15 +257,15 @@ mismatch samples at tt. The row is listed below.
 
 | Row          | Limit              | tt       | Met |
 | ------------ | ------------------ | -------- | --- |
-| offset_sigma | sigma at most 4 mV | 12.89 mV | no |
+| offset_sigma | sigma at most 4 mV | no value | no |
 
-The offset_sigma row is not met. V_SW at code 16 spreads from 4.5 to
-52.0 mV over the 20 samples, and in samples 2, 3, 14 and 18 one latch
-never decides before the other sets SW. The sense inverters' trip mismatch
-over a shallow starved ramp enters V_SW nearly one to one (design notes,
-section 5). The row is read on the extracted detector, though the
-specification judges it on the schematic. The schematic of the latency
-revision gave 16.2 mV.
+The offset_sigma row is not met, and gives no value. In sample 12 SW is
+high with FORCE at VDD at code 16, so its V_SW lies below 0 mV; the other
+19 samples spread from 2.5 to 63.0 mV, a sigma of 15.6 mV computed from
+their printed values. The sense inverters' trip mismatch over a shallow
+starved ramp enters V_SW nearly one to one (design notes, section 5). The
+row is read on the extracted detector, though the specification judges it
+on the schematic. The schematic of the latency revision gave 16.2 mV.
 
 ### 5.5 Power, start-up and ripple immunity
 
@@ -280,20 +280,17 @@ rail rises, start-up at slow does not meet this row.
 
 | Row             | Limit                                   | tt        | slow     | fast     | Met |
 | --------------- | --------------------------------------- | --------- | -------- | -------- | --- |
-| quiescent       | at most 400 uA                          | 1157.4 uA |          |          | no |
-| startup         | at most 100 ns                          | 77.5 ns   | 54.1 ns  | 92.6 ns  | yes |
+| quiescent       | at most 400 uA                          | 1159.2 uA |          |          | no |
+| startup         | at most 100 ns                          | 77.5 ns   | 53.4 ns  | 92.7 ns  | yes |
 | ripple_immunity | 0 SW toggles under 15 mV peak at 65 MHz | 0         | 0        | 0        | yes |
-| model_agreement | within 1 dB of the transistors          | 0.64 dB   | 1.35 dB  | 0.19 dB  | no, at slow |
+| model_agreement | within 1 dB of the transistors          | 0.71 dB   | 1.35 dB  | 0.19 dB  | no, at slow |
 
-The quiescent row is not met, with 1157.4 uA against 400 uA. The 30 nets
+The quiescent row is not met, with 1159.2 uA against 400 uA. The 30 nets
 that switch with the clock carry 0.63 pF of wiring. Even 2 fF on each of
-them would cost about 100 uA, which with the 330 uA of the schematic
-without wire loads is over the row, so the row cannot be met by layout
-alone (design notes, section 8.3, item 30). The schematic of the latency
-revision drew 391 uA. The model_agreement row is not met at slow, where
-the model is 1.35 dB from the transistors (section 7). Its figures come
-from `signoff sim signoff/andecap.toml model` at each corner on the work
-tree that followed 1e82d7b.
+them would cost about 100 uA (design notes, section 8.3, item 30). The
+schematic of the latency revision drew 391 uA. The model_agreement row is
+not met at slow, where the model is 1.35 dB from the transistors
+(section 7).
 
 ## 6 Trim procedure
 
@@ -351,17 +348,16 @@ Every parameter comes from block runs that the model bench makes at the
 same corner on the extracted detector and the schematic array, after the
 trim at 27 C. V_SW at another code is the running drop I_CDL·R(code) from
 DC runs of the filter, scaled from the trimmed code, plus the offset
-measured there. The parameters at each corner are listed below, from
-`signoff sim signoff/andecap.toml model` at each corner on the work tree
-that followed 1e82d7b.
+measured there. The parameters at each corner are listed below, from the
+model bench in the 8b1360d run.
 
 | Parameter | tt | slow | fast |
 |---|---|---|---|
-| V_SW at the trimmed code, at the corner's temperature | 39.5 mV | 31.0 mV | 42.5 mV |
-| Hysteresis h | 4.5 mV | 4.5 mV | 17.0 mV |
-| Filter time constant | 5.41 ns | 8.24 ns | 3.62 ns |
-| Delay from V_SW crossed to DUMP, over the period | 1.32 to 1.89 ns | 1.60 to 2.96 ns, none at two of eight phases | 1.13 to 1.96 ns |
-| Delay from V_SW less h crossed to DUMP cleared | 0.65 to 1.63 ns | 2.31 to 4.11 ns | 0.01 to 1.59 ns |
+| V_SW at the trimmed code, at the corner's temperature | 40.5 mV | 30.5 mV | 41.5 mV |
+| Hysteresis h | 4.0 mV | 4.5 mV | 16.0 mV |
+| Filter time constant | 5.57 ns | 8.01 ns | 3.55 ns |
+| Delay from V_SW crossed to DUMP, over the period | 1.30 to 1.88 ns | 1.61 to 2.97 ns, none at two of eight phases | 1.15 to 1.98 ns |
+| Delay from V_SW less h crossed to DUMP cleared | 0.67 to 1.64 ns | 2.31 to 4.11 ns | 0.01 to 1.37 ns |
 | S3 link current at the start of a dump | 28.1 mA | 28.3 mA | 27.5 mA |
 | DUMP to S3 at half current, set and clear | 0.25, 0.23 ns | 0.34, 0.30 ns | 0.20, 0.20 ns |
 | Refill current, B1 sink and T2 source | 2.05, 1.79 mA | 1.99, 1.50 mA | 2.04, 1.97 mA |
@@ -372,7 +368,7 @@ transistors' worst phase. The agreement is listed below (same runs).
 
 | Corner | Transistors | Model | Error | Limit | Met |
 |---|---|---|---|---|---|
-| tt | 3.37 dB | 2.72 dB | 0.64 dB | at most 1 dB | yes |
+| tt | 3.35 dB | 2.64 dB | 0.71 dB | at most 1 dB | yes |
 | slow | 1.25 dB | -0.10 dB | 1.35 dB | at most 1 dB | no |
 | fast | 3.37 dB | 3.56 dB | 0.19 dB | at most 1 dB | yes |
 
@@ -424,10 +420,9 @@ slow no code from 25 to 55 mV damps the ring in the model.
 The detector is drawn in Magic as one flat cell from the PDK's device
 generators, with all its capacitors inside. It measures 194.2 by 407.3 um
 (79092 um2), and the MIM capacitors take the upper part of the cell
-(design notes, sections 8.1 and 8.8). The outline of the GDS that `make
-layout` builds on the work tree of 1e82d7b, read in KLayout, gives the
-same size. The cell shows no DRC error in KLayout or Magic and matches in
-LVS in the 759b656 run. Its extraction carries 0.63 pF of wiring on the
+(design notes, sections 8.1 and 8.8). The cell shows no DRC error in
+KLayout or Magic and matches in LVS in the 8b1360d run, which reads the
+same area from the GDS that `make layout` builds. Its extraction carries 0.63 pF of wiring on the
 nets that switch with the clock, where the schematic estimate was near
 0.1 pF (design notes, sections 8.1 and 8.5). This wiring is behind the
 quiescent current of section 5.5.
@@ -443,33 +438,33 @@ bank is one row of binary-weighted units with a dummy unit at each end
 ![Layout of the drawn detector](layout.png)
 
 layout/plot_layout.py (`make plots`) generated this plot from the GDS that
-`make layout` builds. It was last committed with 80f0229, the last change
-of the layout, and `make plots` on a clean clone of 1e82d7b draws it again
-unchanged.
+`make layout` builds on the work tree of 8b1360d, where the bank's units
+and the filter's base were last shortened.
 
 ## 10 Rows still open
 
 The rows of the sign-off's pending list are given below, each with its
-figure. Unless a row names another run, its figure comes from the 759b656
+figure. Unless a row names another run, its figure comes from the 8b1360d
 run on the extracted detector.
 
 | Row                          | Figure |
 | ---------------------------- | ------ |
-| andecap:spec:suppression     | 1.25 dB at slow against 3 dB, the worst of eight phases (1.25 to 3.89 dB). In phases 0 and 7 SW first rose 20 ns after the step, past the first trough. 3.33 dB at tt and 3.37 dB at fast are met, and 80f0229 gave the same. Before the stages were sized for the wiring the extraction (ecb5d44) gave 1.29 dB, no value and 1.34 dB, and the schematic of the latency revision 4.62, 3.74 and 4.11 dB. At slow the falling half-lines do not finish inside their CLKD window (design notes, sections 8.7 to 8.9). |
-| andecap:spec:trim_landing    | 16 of 18 samples land at 37.5 to 45.0 mV. Slow sample 1 and fast sample 6 read 47.0 mV at code 0, the bottom of the code range, and fast sample 1 45.0 mV, also at code 0. The 39.0 to 40.5 mV of 80f0229 rested in part on sweeps that read SW's rise in their first step as the second (design notes, section 9.4). |
-| andecap:spec:offset_sigma    | 12.89 mV at tt over 20 samples against 4 mV. V_SW at code 16 spreads from 4.5 to 52.0 mV, and in samples 2, 3, 14 and 18 one latch never decides before the other sets SW. 9.2 mV over 15 samples before the comparator was sized, 16.2 mV on the schematic of the latency revision. The cause is the sense inverters' trip mismatch over a shallow starved ramp (design notes, section 5), and one attempt was made in the latency revision. |
-| andecap:spec:code_step       | 10.5 mV, the top step at tt, against 8 mV. Code 0 reads 19.2 mV and code 31 90.5 mV, every step is positive and the smallest is 0.4 mV, read in 0.1 mV steps. 80f0229 read 10.55 mV in 0.05 mV steps. 17 mV on the first drawn detector (ecb5d44), 7.45 mV on the schematic of the latency revision. |
-| andecap:spec:quiescent       | 1157.4 uA at tt against 400 uA, after the line and comparator stages were sized for the wiring. 815 uA before that, and 330 uA on the schematic without wire loads (`signoff sim idle --schematic`). The clock-rate nets carry 0.63 pF of wiring (design notes, section 8.3, item 30). |
-| andecap:spec:model_agreement | 1.35 dB at slow against 1 dB (the model -0.10 dB, the transistors 1.25 dB at their worst phase). 0.64 dB at tt and 0.19 dB at fast are met (the signoff run in `bash .ci/run` on two cores on a clean clone of 5cf9ed4, which gave the same figures as `signoff sim model` at each corner before that commit). Three attempts are recorded in the design notes, section 10.2. |
-| andecap:faults:timer_to_vdd  | Not caught. With the start-up timer's resistor on VDD the start-up testbench still settles in 81.6, 83.3 and 92.1 ns at tt, slow and fast (77.5, 54.1 and 92.6 ns without it). The mechanism has not been analysed. |
-| andecap:faults:link_half_width | Not caught. With the series link's limiter at half width the typical ringing row reads 3.32 dB at tt against 3.33 dB without it (`signoff sim ringing --corner tt` on a patched copy of the work tree that followed 1e82d7b). The worst phase's peak-to-peak is the first trough, which comes before the dump acts (design notes, section 10.4). |
+| andecap:spec:suppression     | 1.25 dB at slow against 3 dB, the worst of eight phases (1.25 to 3.89 dB). In phases 0 and 7 SW first rose 20 ns after the step, past the first trough. 3.32 dB at tt and 3.37 dB at fast are met. The schematic of the latency revision gave 4.62, 3.74 and 4.11 dB. At slow the falling half-lines do not finish inside their CLKD window (design notes, sections 8.7 to 8.9). |
+| andecap:spec:trim_landing    | 16 of 18 samples land at 37.5 to 45.0 mV. Tt sample 5 reads 53.5 mV and fast sample 5 62.0 mV, both at code 0, the bottom of the code range. |
+| andecap:spec:offset_sigma    | No value: in sample 12 of 20 at tt SW is high with FORCE at VDD at code 16, so its V_SW lies below 0 mV. The other 19 spread from 2.5 to 63.0 mV, a sigma of 15.6 mV computed from their printed values, against 4 mV. 16.2 mV on the schematic of the latency revision. The cause is the sense inverters' trip mismatch over a shallow starved ramp (design notes, section 5), and one attempt was made in the latency revision. |
+| andecap:spec:code_step       | 9.9 mV, the top step at tt on the extracted detector, against 8 mV. Code 0 reads 16.4 mV and code 31 80.0 mV, every step is positive and the smallest is 0.4 mV, read in 0.1 mV steps. 7.45 mV on the schematic of the latency revision. |
+| andecap:spec:code_step_schematic | 10.1 mV, the top step at tt on the schematic with its estimated wire loads, against 8 mV. Code 0 reads 18.6 mV and code 31 82.3 mV, every step is positive and the smallest is 0.3 mV. Two attempts are recorded in the design notes, section 12. |
+| andecap:spec:quiescent       | 1159.2 uA at tt against 400 uA, after the line and comparator stages were sized for the wiring; 815 uA before that. The clock-rate nets carry 0.63 pF of wiring (design notes, section 8.3, item 30). |
+| andecap:spec:model_agreement | 1.35 dB at slow against 1 dB (the model -0.10 dB, the transistors 1.25 dB at their worst phase). 0.71 dB at tt and 0.19 dB at fast are met. Three attempts are recorded in the design notes, section 10.2. |
+| andecap:faults:timer_to_vdd  | Not caught. With the start-up timer's resistor on VDD the start-up testbench still settles in 81.6, 83.3 and 92.1 ns at tt, slow and fast (77.5, 53.4 and 92.7 ns without it). The mechanism has not been analysed. |
+| andecap:faults:link_half_width | Not caught. With the series link's limiter at half width the typical ringing row reads 3.31 dB at tt against 3.32 dB without it. The worst phase's peak-to-peak is the first trough, which comes before the dump acts (design notes, section 10.4). |
 | budget_doubler_gap_fast      | Longest CLKD gap 0.755 ns at fast against 0.75 ns (doubler/fast, schematic of the latency revision). The doubler was resized for its extracted wiring since (design notes, section 8.3, item 27), and its block testbench runs without wiring. |
 | budget_line_slope_fast       | Line slope 0.61 and 0.65 ps/mV at fast against 0.8 ps/mV (line/fast, schematic of the latency revision). |
 | budget_line_supply_tau       | The supply select, local MIM and 10 ohm tester source settle in 85 ps at fast against 50 ps (line/fast, schematic of the latency revision). |
 | budget_comparator_slow       | Constant edge to SW 352 to 365 ps at slow and at ss with RC low, against 350 ps (comparator/slow, schematic of the latency revision). |
 | budget_comparator_offset     | Latch timing offset sigma 1.6 and 2.8 ps over 12 samples against 1.5 ps (comparator/tt, schematic of the latency revision). |
 | budget_array_actuation_fast  | DUMP to S3 at half current 0.203 ns at fast against 0.2 ns (array/fast, schematic of the latency revision, design notes, section 2.5). |
-| budget_quiescent_plan        | 391 uA on the schematic of the latency revision and 1157.4 uA on the extracted detector (`signoff run` of both configurations on a clean clone of 80f0229, idle), against the 360 uA of the design's budget. |
+| budget_quiescent_plan        | 391 uA on the schematic of the latency revision and 1159.2 uA on the extracted detector, against the 360 uA of the design's budget. |
 | crossing_line_bench          | The line testbench prints no droop lags at ss 1.98 V, ff 1.62 V and ss with RC low, because the variable pulse is swallowed from 50 mV of droop. The detector testbench holds SW at the same crossings (`make crossings`, schematic of the latency revision). |
 | block_benches_wiring         | The doubler, line and comparator testbenches run on schematics without wire loads, since LVS refuses the ideal capacitors that stood for them (design notes, section 8.3, item 31). The extracted wiring is judged only through the detector and macro testbenches. |
 

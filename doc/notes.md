@@ -7,8 +7,9 @@ the latency revision, with its estimated wire loads, and names its run;
 section 8 holds the drawn detector, with figures from its extraction and
 from the schematic as it now stands, each marked so, and section 9 the
 cost of the sign-off run, measured on the extraction. Section 10 holds the
-model, and section 11 the two-pair revision of the detector on the
-schematic.
+model, section 11 the two-pair revision of the detector on the
+schematic, and section 12 the code law on the schematic with estimated
+wire loads taken from the extraction.
 `signoff sim signoff/andecap.toml BENCH --corner C` is written as BENCH/C,
 and the crossings of `make crossings` as BENCH/CROSSING. Unless noted, the
 runs are of the circuit of record at the commit that adds these notes.
@@ -1515,3 +1516,110 @@ the 40 mV crossing, stays at 3 dB or better. No row covers this case.
     and the units from 0.48 to 1.06 um, which gave 70.7 mV, less than
     the base's length suggests because its contacts do not scale; 2.9 um
     and 1.09 um give 77.1 mV at code 31 and 17.9 mV at code 0.
+
+## 12 Code law on the schematic
+
+### 12.1 The fault
+
+The specification judges the code law on the schematic at typical, and
+schematics are simulated with estimated wire loads. Since the detector
+was drawn, its schematic carried no wire loads (LVS refuses the ideal
+capacitors that stood for them, section 8.3, item 31), while the filter
+law was solved for the extracted constant line, whose supply current
+mostly charges drawn wiring. The codes bench read the law on the
+extraction only. codes_schematic, the same bench with the argument
+`schematic`, reads the law from the detector's schematic in place of the
+extraction, and four rows in signoff/andecap.toml (code_monotonic,
+code_span_low, code_span_high and code_step, each with the suffix
+_schematic) judge it at tt.
+
+On the schematic as it shipped, with the wire loads left out (the work
+tree of aa28d4c with the bench's `schematic` argument added and a
+wire-load table of one row of 0 fF, `signoff sim signoff/andecap.toml
+codes_schematic --corner tt`), code 0
+read 6.4 mV and code 31 46.8 mV, with steps of 0.2 to 6.5 mV, and V_SW
+stood 1.9 to 2.7 mV below the filter drop.
+
+### 12.2 Estimated wire loads
+
+cells/andecap_detector.wires holds each net's wiring from the C-only
+extraction of the drawn detector: every extracted capacitor on a net
+summed, whatever its other end, and taken to VSS, so a coupling
+capacitor counts in full on both of its nets. layout/wires.tcl writes it
+(`make wires`) and names each flat net by its place in the schematic
+(xcomp_set_a_n is xcomp.set_a_n); a name that is no net of the schematic
+stops it. The table is outside the files that LVS reads. Wherever a deck
+simulates the detector's schematic, macro.tcl writes the detector's
+wiring with one capacitor for each row into the run folder, and ngspice
+joins a capacitor on xlcon.pr inside the detector to that node of the
+line. The block benches (line, doubler, comparator) and the plain decks
+(idle, startup) do not take the table; they stay as listed under
+block_benches_wiring.
+
+### 12.3 Attempts
+
+| Attempt | Change | Schematic, code 0 / 31 | Extracted, code 0 / 31 | Run |
+|---|---|---|---|---|
+| 1 | wire loads, law as it was (base 1.81 um, units 0.48 um) | 21.3 mV / not read | 19.2 / 90.5 mV | codes_schematic/tt on the work tree of aa28d4c with the wire loads added, stopped after code 19; extracted figures from `bash .ci/run` at 5cf9ed4 |
+| 2 | law solved again (base 1.41 um, units 0.38 um) | 18.6 / 82.3 mV | 16.4 / 80.0 mV | signoff run of both configurations on the work tree of 8b1360d |
+
+In attempt 1 the filter drop at code 0 was 15.4 mV on the schematic
+against 15.9 mV on the extraction, so the wire loads bring the constant
+line's current to within 3 % of the extraction; but V_SW stood 5.7 to
+5.9 mV above the drop (codes 0 to 19), against 3.4 to 4.0 mV on the
+extraction, and code 0 missed code_span_low. The table takes coupling to
+VSS, while the extraction keeps it between the line outputs and the
+comparator's nodes; which coupling moves the offset was not analysed.
+
+The law was then solved for both views at tt: code 0 under 20 mV on the
+schematic and code 31 over 75 mV on the extraction, each with a margin
+of about 1.5 to 4 mV. That needs code 0's conductance about 1.22 times and
+code 31's about 1.15 times what they were. DC runs of the filter alone
+at tt with 20 mV across the bank (outside signoff) gave 337.0 and
+57.2 uA at codes 0 and 31 before, and 410.2 and 65.8 uA with the base
+1.41 um and the units 0.38 um long; the base's contacts keep its
+resistance from scaling with length. The hysteresis segment was left as
+it was: the trim lands at the same total conductance whatever the law's
+shape, so the hysteresis at the trimmed code does not move.
+
+In the signoff run of both configurations on the work tree of 8b1360d
+(make signoff on all eight cores, not CI) the detector passed DRC and
+LVS, and the schematic read 18.6 to 82.3 mV with steps of 0.3 to
+10.1 mV and V_SW 5.6 to 6.0 mV above the drop; the extraction read 16.4
+to 80.0 mV with steps of 0.4 to 9.9 mV and V_SW 3.4 to 4.0 mV above it.
+code_span_low, code_span_high and code_monotonic hold in both views;
+code_step is missed in both (9.9 and 10.1 mV against 8 mV). With code 0
+at 20 mV or below and code 31 at 75 mV or above a parallel bank's top
+step is at least about 6 mV, and one law serves two views whose offsets
+differ by about 2 mV, so the margin left for code_step is small.
+
+### 12.4 Other rows after the law
+
+Every row met before is still met in that run: suppression_typical
+3.32 dB; loop_settles 0; held_over_temperature 36.0 and 44.0 mV; ripple
+0 toggles; startup 77.5, 53.4 and 92.7 ns; the fault link_replica_wide
+is caught (0.46 dB), and timer_to_vdd (81.6, 83.3 and 92.1 ns) and
+link_half_width (3.31 dB) are still not. The suppression at slow is
+1.25 dB (3.32 and 3.37 dB at tt and fast), the quiescent current
+1159.2 uA, the model's agreement 0.71, 1.35 and 0.19 dB, as before
+within a few hundredths. The trim lands 16 of 18 samples within 35 to
+45 mV; tt sample 5 and fast sample 5 end at code 0 reading 53.5 and
+62.0 mV. The offset bench gave no value for sample 12, whose SW is high
+with FORCE at VDD at code 16 (V_SW below 0 mV); the other 19 read 2.5 to
+63.0 mV (sigma 15.6 mV, computed from the printed values). The law
+lowered V_SW at code 16 without mismatch from 31.0 to 26.5 mV, but the
+samples' spread changed as well (4.5 to 52.0 mV before), so they are
+not the earlier samples moved by the law alone; why the draws moved was
+not analysed.
+
+### 12.5 Design failures met
+
+59. After the detector was drawn its schematic ran with no wire loads,
+    while the law was solved for the extraction's current, so the
+    schematic's code law read 6.4 to 46.8 mV. The benches now add
+    estimated wire loads from the extraction wherever the detector is
+    simulated from its schematic.
+60. With those loads and the law as it was, code 0 read 21.3 mV on the
+    schematic, because V_SW stands about 2 mV further above the filter
+    drop there than on the extraction. The law was solved for both views
+    (base 1.41 um, units 0.38 um).
