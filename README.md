@@ -118,8 +118,8 @@ specification's.
 | trim_landing, detector alone | 35 to 45 mV | 40.5, 40.0, 39.5 mV | extracted | 39.5, 40.5, 39.5 mV | yes |
 
 Before the filter law was solved again, the schematic as it shipped
-carried no wire loads and read its code law at 6.4 to 46.8 mV, half the
-extraction's (design notes, section 12.1).
+carried no wire loads and read its code law at 6.4 to 46.8 mV, against
+19.2 to 90.5 mV on the extraction (design notes, section 12.1).
 
 The detector alone passes DRC with no error and matches in LVS; its cell
 is 194.2 by 407.3 um (79092 um2). The slow corner still decides on one

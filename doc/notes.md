@@ -1536,9 +1536,9 @@ _schematic) judge it at tt.
 On the schematic as it shipped, with the wire loads left out (the work
 tree of aa28d4c with the bench's `schematic` argument added and a
 wire-load table of one row of 0 fF, `signoff sim signoff/andecap.toml
-codes_schematic --corner tt`), code 0
-read 6.4 mV and code 31 46.8 mV, with steps of 0.2 to 6.5 mV, and V_SW
-stood 1.9 to 2.7 mV below the filter drop.
+codes_schematic --corner tt`), code 0 read 6.4 mV and code 31 46.8 mV,
+with steps of 0.2 to 6.5 mV, and V_SW stood 1.9 to 2.7 mV below the
+filter drop.
 
 ### 12.2 Estimated wire loads
 
@@ -1563,11 +1563,12 @@ block_benches_wiring.
 | 1 | wire loads, law as it was (base 1.81 um, units 0.48 um) | 21.3 mV / not read | 19.2 / 90.5 mV | codes_schematic/tt on the work tree of aa28d4c with the wire loads added, stopped after code 19; extracted figures from `bash .ci/run` at 5cf9ed4 |
 | 2 | law solved again (base 1.41 um, units 0.38 um) | 18.6 / 82.3 mV | 16.4 / 80.0 mV | signoff run of both configurations on the work tree of 8b1360d |
 
-In attempt 1 the filter drop at code 0 was 15.4 mV on the schematic
-against 15.9 mV on the extraction, so the wire loads bring the constant
-line's current to within 3 % of the extraction; but V_SW stood 5.7 to
-5.9 mV above the drop (codes 0 to 19), against 3.4 to 4.0 mV on the
-extraction, and code 0 missed code_span_low. The table takes coupling to
+In attempt 1 the filter drop at code 0 was 15.4 mV on the schematic. On
+the extraction code 0 read 19.2 mV with V_SW 3.5 to 4.2 mV above the
+drop (section 9.4), a drop of 15.0 to 15.7 mV, so the wire loads bring
+the constant line's current within a few per cent of the extraction's;
+but V_SW stood 5.7 to 5.9 mV above the drop (codes 0 to 19), and code 0
+missed code_span_low. The table takes coupling to
 VSS, while the extraction keeps it between the line outputs and the
 comparator's nodes; which coupling moves the offset was not analysed.
 
@@ -1579,8 +1580,10 @@ at tt with 20 mV across the bank (outside signoff) gave 337.0 and
 57.2 uA at codes 0 and 31 before, and 410.2 and 65.8 uA with the base
 1.41 um and the units 0.38 um long; the base's contacts keep its
 resistance from scaling with length. The hysteresis segment was left as
-it was: the trim lands at the same total conductance whatever the law's
-shape, so the hysteresis at the trimmed code does not move.
+it was: the trim lands at about the same total conductance whatever the
+law's shape, so the hysteresis at the trimmed code should stay; the model
+bench of the run below read h of 4.0, 4.5 and 16.0 mV at tt, slow and
+fast, against 4.5, 4.5 and 17.0 mV before (datasheet, section 7).
 
 In the signoff run of both configurations on the work tree of 8b1360d
 (make signoff on all eight cores, not CI) the detector passed DRC and
@@ -1608,9 +1611,11 @@ within a few hundredths. The trim lands 16 of 18 samples within 35 to
 with FORCE at VDD at code 16 (V_SW below 0 mV); the other 19 read 2.5 to
 63.0 mV (sigma 15.6 mV, computed from the printed values). The law
 lowered V_SW at code 16 without mismatch from 31.0 to 26.5 mV, but the
-samples' spread changed as well (4.5 to 52.0 mV before), so they are
-not the earlier samples moved by the law alone; why the draws moved was
-not analysed.
+samples' spread changed as well (4.5 to 52.0 mV before). The extraction
+of the new layout lists the same 243 devices in another order from its
+seventh device on, and each run draws the devices' mismatch in the
+netlist's order, so these are other samples, not the earlier ones moved
+by the law; tt sample 5, which now ends at code 0, is one of them.
 
 ### 12.5 Design failures met
 
