@@ -5,7 +5,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 
-.PHONY: check test signoff layout wires plots ringing sim crossings resonance pending clean
+.PHONY: check test signoff layout wires plots ringing ring-crossings sim crossings resonance pending clean
 
 check: test signoff
 
@@ -70,6 +70,21 @@ signoff: layout
 
 ringing: layout
 	signoff sim signoff/andecap.toml ringing --corner $(CORNER)
+
+# The ringing bench at each crossing of 1.62 and 1.98 V with -40 and 105 C
+# at tt, slow and fast process, outside CI (design notes, section 13).
+# Logs in build/ring-crossings; RING_JOBS runs at once.
+RING_JOBS ?= 4
+
+ring-crossings: layout
+	@mkdir -p build/ring-crossings; \
+	for c in tt slow fast; do for v in 1.62 1.98; do for t in -40 105; do \
+	    echo "$$c $$v $$t"; \
+	done; done; done | xargs -P $(RING_JOBS) -L 1 sh -c \
+	    'log=build/ring-crossings/$$0_$$1_$$2.log; \
+	     signoff sim signoff/andecap.toml ringing --corner $$0 --at vdd=$$1 --at temp=$$2 \
+	         --out build/ring-crossings/$$0_$$1_$$2 > $$log 2>&1; \
+	     head -n 1 $$log'
 
 # One bench at one corner: make sim BENCH=line CORNER=slow
 sim: layout

@@ -503,6 +503,11 @@ were run on the first cut, DR12 to R4.4 on the latency revision.
        to 82.3 mV, steps 0.3 to 10.1 mV; extracted 16.4 to 80.0 mV, law
        solved for both (design notes, section 12).
      - Span and monotonic held; code_step open.
+   * - Low supply, hot
+     - Ringing at twelve crossings of supply, temperature and process:
+       2.17 and -0.14 dB at tt and ss, 1.62 V, 105 C; half-lines fill
+       their CLKD windows (design notes, section 13).
+     - Open after three sizing attempts.
 
 
 9 Review of the two-pair revision

@@ -71,9 +71,7 @@ proc macro::setup {} {
     variable drawn
     variable wired
     variable source $netlist
-    set fh [open $netlist]
-    set text [read $fh]
-    close $fh
+    set text [read_file $netlist]
     set detector [regexp -nocase -line {^\.subckt\s+andecap_detector\s} $text]
     set schematic [regexp -nocase -line {^\.subckt\s+andecap_comparator\s} $text]
     set drawn [expr {$detector && !$schematic && $view ne "schematic"}]
@@ -117,6 +115,13 @@ proc macro::arguments {argv bench} {
     }
 }
 
+proc macro::read_file {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
 proc macro::write_file {path text} {
     set fh [open $path w]
     puts -nonewline $fh $text
@@ -147,9 +152,7 @@ proc macro::drop_subckts {text names} {
 proc macro::wired_detector {} {
     variable root
     variable wires
-    set fh [open [file join $root $wires]]
-    set table [read $fh]
-    close $fh
+    set table [read_file [file join $root $wires]]
     set loads {}
     set index 0
     foreach line [split $table \n] {
@@ -165,9 +168,7 @@ proc macro::wired_detector {} {
     if {$index == 0} {
         error "macro: no wire load in $wires"
     }
-    set fh [open [file join $root cells andecap_detector.spice]]
-    set text [read $fh]
-    close $fh
+    set text [read_file [file join $root cells andecap_detector.spice]]
     set count [regsub -nocase -line {^\.ends\s+andecap_detector\s*$} $text \
         "* Estimated wire loads ($wires)\n[join $loads \n]\n&" text]
     if {$count != 1} {

@@ -99,6 +99,7 @@ specification's.
 |---|---|---|---|---|---|
 | suppression_typical (tt) | at least 3 dB | 3.32 dB | extracted | 3.33 dB | yes |
 | suppression (tt, slow, fast) | at least 3 dB | 3.32, 1.25, 3.37 dB | extracted | 3.33, 1.25, 3.37 dB | no (slow) |
+| suppression_low_hot (tt, slow, at 1.62 V and 105 C) | at least 3 dB | 2.17, -0.14 dB (ringing bench on db798a1) | extracted | (new row) | no |
 | loop_settles | 0 toggles | 0 at every corner | extracted | 0 at every corner | yes |
 | trim_landing (18 samples) | 35 to 45 mV | 16 land at 37.5 to 45.0 mV; 53.5 (tt) and 62.0 mV (fast) at code 0 | extracted | 16 land at 37.5 to 45.0 mV; 47.0 (fast) and 47.0 mV (slow) at code 0 | no |
 | held_over_temperature | 28 to 52 mV | 36.0 and 44.0 mV | extracted | 35.0 and 43.5 mV | yes |
@@ -120,6 +121,14 @@ specification's.
 Before the filter law was solved again, the schematic as it shipped
 carried no wire loads and read its code law at 6.4 to 46.8 mV, against
 19.2 to 90.5 mV on the extraction (design notes, section 12.1).
+
+The suppression row also fails at 1.62 V and 105 C with typical and slow
+transistors (2.17 and -0.14 dB, `signoff sim signoff/andecap.toml ringing
+--corner C --at vdd=1.62 --at temp=105` on db798a1), where the half-lines
+take about as long as their CLKD windows; of the twelve crossings of 1.62
+and 1.98 V with -40 and 105 C at tt, ss and ff, these two and the slow
+corner miss it. Three sizing attempts did not mend it (design notes,
+section 13).
 
 The detector alone passes DRC with no error and matches in LVS; its cell
 is 194.2 by 407.3 um (79092 um2). The slow corner still decides on one

@@ -37,7 +37,8 @@ Magic from the PDK's device generators and is simulated from its
 extraction in the macro testbenches; the code law is also read on its
 schematic with estimated wire loads taken from that extraction. The array is still a schematic with
 estimated wire loads. On the extracted detector the macro does not yet
-meet the suppression row at the slow corner, nor the trim, code step,
+meet the suppression row at the slow corner, nor at 1.62 V and 105 C
+with typical or slow transistors, nor the trim, code step,
 offset and quiescent rows (section 5). A real-number model of the
 detector and array takes its parameters from block runs at each corner
 and agrees with the transistors within 1 dB at tt and fast, but not at
@@ -159,12 +160,24 @@ hold. The results are listed below.
 | suppression         | at least 3 dB                                  | 3.32 dB | 1.25 dB | 3.37 dB | no, at slow |
 | loop_settles        | 0 SW toggles from 300 to 400 ns after the step | 0       | 0       | 0       | yes |
 | suppression_stretch | at least 6 dB (stretch)                        | 3.32 dB | 1.25 dB | 3.37 dB | no, gates nothing |
+| suppression_low_hot | at least 3 dB at 1.62 V and 105 C              | 2.17 dB | -0.14 dB |        | no, at tt and slow |
 
 The suppression row is not met at slow, where the worst phase gives
 1.25 dB against 3 dB. At slow the falling half-lines do not finish inside
 their CLKD window, so one latch decides once a nanosecond (design notes,
 sections 8.7 to 8.9). On the schematic of the latency revision the same
 row gave 4.62, 3.74 and 4.11 dB.
+
+Nor is it met at 1.62 V and 105 C with typical or slow transistors
+(suppression_low_hot; its figures are from the ringing bench on db798a1,
+`signoff sim signoff/andecap.toml ringing --corner C --at vdd=1.62 --at
+temp=105`, not from the 8b1360d run). There the half-lines take about as
+long as their CLKD windows, so decisions are lost, and with slow
+transistors the rail's droop stops CLKD doubling; SW first rose 4.23 ns
+(tt) and 4.71 ns (slow) after the step in the worst phases. The same
+bench at every crossing of 1.62 and 1.98 V with -40 and 105 C at tt, ss
+and ff met the row at every other crossing apart from the slow corner,
+with 3.05 to 3.98 dB (design notes, section 13).
 
 The phases at slow are listed below, from the ringing bench in the
 8b1360d run (extracted detector, schematic array). The trim landed at
@@ -449,6 +462,7 @@ run on the extracted detector.
 
 | Row                          | Figure |
 | ---------------------------- | ------ |
+| andecap:spec:suppression_low_hot | 2.17 dB at tt and -0.14 dB at slow, both at 1.62 V and 105 C, against 3 dB (ringing bench on db798a1 with --at vdd=1.62 --at temp=105). The half-lines take about as long as their CLKD windows; with slow transistors the droop stops CLKD doubling. Three sizing attempts are recorded; the best reached 2.98 dB at tt and lost the slow corner (design notes, section 13). |
 | andecap:spec:suppression     | 1.25 dB at slow against 3 dB, the worst of eight phases (1.25 to 3.89 dB). In phases 0 and 7 SW first rose 20 ns after the step, past the first trough. 3.32 dB at tt and 3.37 dB at fast are met. The schematic of the latency revision gave 4.62, 3.74 and 4.11 dB. At slow the falling half-lines do not finish inside their CLKD window (design notes, sections 8.7 to 8.9). |
 | andecap:spec:trim_landing    | 16 of 18 samples land at 37.5 to 45.0 mV. Tt sample 5 reads 53.5 mV and fast sample 5 62.0 mV, both at code 0, the bottom of the code range. |
 | andecap:spec:offset_sigma    | No value: in sample 12 of 20 at tt SW is high with FORCE at VDD at code 16, so its V_SW lies below 0 mV. The other 19 spread from 2.5 to 63.0 mV, a sigma of 15.6 mV computed from their printed values, against 4 mV. 16.2 mV on the schematic of the latency revision. The cause is the sense inverters' trip mismatch over a shallow starved ramp (design notes, section 5), and one attempt was made in the latency revision. |

@@ -8,8 +8,9 @@ section 8 holds the drawn detector, with figures from its extraction and
 from the schematic as it now stands, each marked so, and section 9 the
 cost of the sign-off run, measured on the extraction. Section 10 holds the
 model, section 11 the two-pair revision of the detector on the
-schematic, and section 12 the code law on the schematic with estimated
-wire loads taken from the extraction.
+schematic, section 12 the code law on the schematic with estimated
+wire loads taken from the extraction, and section 13 the suppression at
+the crossings of supply and temperature.
 `signoff sim signoff/andecap.toml BENCH --corner C` is written as BENCH/C,
 and the crossings of `make crossings` as BENCH/CROSSING. Unless noted, the
 runs are of the circuit of record at the commit that adds these notes.
@@ -1628,3 +1629,131 @@ by the law; tt sample 5, which now ends at code 0, is one of them.
     schematic, because V_SW stands about 2 mV further above the filter
     drop there than on the extraction. The law was solved for both views
     (base 1.41 um, units 0.38 um).
+
+## 13 Suppression at low supply and high temperature
+
+### 13.1 The fault
+
+"At every corner" takes in each crossing of the supply and temperature
+ranges, while the sign-off corners pair 1.62 V with -40 C only. The
+ringing bench was run once at each crossing of 1.62 and 1.98 V with -40
+and 105 C, with tt, ss (R and C high) and ff (R and C low) transistors,
+each die trimmed at 27 C on its own supply (`signoff sim
+signoff/andecap.toml ringing --corner C --at vdd=V --at temp=T` on a clone
+of db798a1, six at once, outside CI; `make ring-crossings` now runs the
+same commands). Worst of eight phases, in dB, with the trimmed
+code:
+
+| Process | 1.62 V, -40 C | 1.62 V, 105 C | 1.98 V, -40 C | 1.98 V, 105 C |
+|---|---|---|---|---|
+| tt | 3.05 (code 24) | 2.17 (24) | 3.94 (22) | 3.27 (22) |
+| ss | 1.25 (25) | -0.14 (25) | 3.64 (22) | 3.12 (22) |
+| ff | 3.73 (26) | 3.26 (26) | 3.98 (21) | 3.37 (21) |
+
+ss at 1.62 V and -40 C is the slow corner and ff at 1.98 V and 105 C the
+fast corner, both already judged. The two other misses, tt and ss at
+1.62 V and 105 C, are judged by the row suppression_low_hot in
+signoff/andecap.toml (corners tt and slow, at 1.62 V and 105 C). In their
+worst phases SW first rose 4.23 ns (tt) and 4.71 ns (ss) after the step,
+against 2.57 and 3.02 ns in their best phases.
+
+### 13.2 Cause
+
+The doubler's CLKD gives each half-line a window: the rising halves
+work while CLKD is high and the falling halves while it is low, and a
+ramp that has not finished when its window closes is reset. The two high
+phases of each clock period are unequal, because the window that CLK's
+rising edge opens ends on DLB, one inverter after DLT, which ends the
+other; the two low phases are unequal as well. Read at rest, in ps, with CLKD and
+the line outputs timed at 0.8 V (ad hoc decks outside the project: the
+tt run's phase-3 deck at 1.62 V and 105 C, code 24, run for 8 ns before
+its step with each crossing's models, supply and temperature; the ss row
+from the ss run's phase-5 deck, code 25):
+
+| Crossing | CLKD high | CLKD low | Rising half, constant line | Falling half, constant line |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 371, 486 | 491, 652 | 451 | 337 to 343 |
+| tt, 1.62 V, 105 C | 406, 527 | 424, 643 | 531 to 537 | 409 to 420 |
+| tt, 1.62 V, -40 C | 398, 566 | 437, 599 | 660 | 499 to 511 |
+| ss, 1.62 V, 105 C | 600, 627 | 218, 554 | 625 | 471 |
+
+The rising half passes the clock inverter that makes INB (123 ps of its
+delay at tt, 1.62 V and 105 C; the ramp to VL/2 took 91 ps, the sense
+inverter 184 ps and the output inverter 136 ps), so it is the slower half
+but works in the shorter phases. Even at tt, 1.8 V and 27 C it does not
+finish inside the shorter high phase (451 against 371 ps), and at 1.62 V
+and 105 C it finishes only just inside the longer one.
+
+In the worst phase at tt, 1.62 V and 105 C (phase 3, its deck run again
+saving every edge), the first constant and variable edges after the
+rail fell 42 mV below VFILT came 9 ps apart and set nothing; the falling
+half's next constant edge came 7 ps after its window had closed (lead
+40 ps) and set nothing; a lead of 51 ps came 129 ps after the window had
+closed and set nothing; SW rose from the next pair, 4.23 ns after the
+step. On these decks an arbiter took about 370 to 470 ps from its
+constant edge to resolve a lead of 20 to 70 ps, and its tail closes as
+its constant pin falls.
+
+At ss, 1.62 V and 105 C the doubler's delay is long (its poly resistors
+at their high corner), so one low phase is 218 ps at rest. In the worst
+phase (phase 5) the rail's droop slows the doubler further and that low
+phase vanishes: CLKD stayed high from 1.37 to 2.89 ns and from 3.40 to
+4.92 ns after the step, so the rising halves decide once in 2 ns and the
+falling halves' windows never open; SW rose 4.71 ns after the step.
+
+### 13.3 Attempts
+
+Attempts 1 and 2 and the variants between them were run on edited copies
+of the extraction of db798a1: each phase deck of the ringing runs above
+was run again for 80 ns after the step on the edited netlist, at the code
+that the bench had trimmed for the unedited detector (24 at tt and 25 at
+ss), and the suppression computed from the same passive ring. On the
+unedited netlist these decks give the bench's own 2.17 dB at tt. Attempt
+3 was drawn, extracted and run by the ringing bench with its own trim.
+
+| Attempt | Change | tt, 1.62 V, 105 C | ss, 1.62 V, 105 C | Other corners | Run |
+|---|---|---|---|---|---|
+| 1 | INB inverter 6/3 um (was 3/1.5), sense NMOS 1.68 um (was 0.84) in both lines | 2.54 dB | not run | | edited extraction, eight phases at tt |
+| 2 | as 1, and DLB inverter 3.36/1.68 um (was 1.68/0.84), CKB's transmission gate twice or four times as wide | 2.86 and 2.82 dB | -0.28 and 0.06 dB | | edited extraction |
+| 3 | as 1, DLB inverter 6.72/3.36 um, line output NMOS 1.2 um (was 2) | 2.98 dB | 1.76 dB, SW never rose | 3.59 dB at tt, 3.35 dB at fast, 1.56 dB at slow (SW never rose) | drawn (DRC and LVS clean, 80531 um2), signoff sim ringing at each corner with --at on a copy of the work tree |
+
+Between attempts 2 and 3 the edited extraction showed: line output NMOS
+at 0.84 um 3.05 dB at tt and 0.77 dB at ss, at 0.5 um -0.94 dB at tt; at
+1.2 um with the DLB inverter at 6.72/3.36 um 3.12 dB at tt and 0.68 dB
+at ss; the same without the sense NMOS change 2.55 dB at tt. A wider
+sense NMOS trips on the slow ramp earlier (about 40 ps a half-line) but
+shortens the part of the delay that the supply sets: the lead of the
+variable line at rest fell from 25 to 17 ps at fast and from 45 to 36 ps
+at tt. A weaker output NMOS keeps each pin high longer after its window
+closes, which leaves an arbiter time to resolve a small lead.
+
+Attempt 3 met the row at neither crossing and lost the slow corner
+altogether: there CLKD's low phase stopped at 0.45 V, so the rising
+halves were never reset and the falling halves never ramped. The doubled
+INB inverters add 4.5 um of gate to CLKD in each line and the larger DLB
+inverter moves the doubler's windows; which of the two stopped CLKD was
+not run apart. Sizing moves the windows and the half-lines
+together by tens of ps, where tt at 1.62 V and 105 C needs the rising
+half about 120 ps inside a window that is shortest at tt and the falling
+half inside a low phase that is shortest at ss; and the doubler's delay
+spreads more over process than the lines' (its poly RC). The circuit of
+record is the one before these attempts, and the row stays in
+signoff/pending with 2.17 dB (tt) and -0.14 dB (ss); the best figure
+reached is 2.98 dB at tt (attempt 3). The two-pair revision on CLK with
+a starved quarter delay (section 11) removes the doubler; on its schematic
+its ringing at the crossings has not been run.
+
+### 13.4 Design failures met
+
+61. The latency budget and the ringing bench were weighed at the three
+    sign-off corners only, which pair low supply with -40 C; at 1.62 V
+    and 105 C the half-lines take as long as their CLKD windows and the
+    row is missed at tt and ss. The row suppression_low_hot now judges
+    those crossings.
+62. The doubler gives the rising half-lines, which also pass the INB
+    inverter, the shorter phases of CLKD, so even at tt, 1.8 V and 27 C
+    the rising half does not finish inside one of its two windows.
+    Sizing did not mend it (section 13.3).
+63. With the INB inverters doubled and the DLB inverter four times as
+    wide (attempt 3), CLKD's low phase at slow stopped at 0.45 V and SW
+    never rose. The change was not kept.
