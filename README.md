@@ -146,7 +146,12 @@ The whole sign-off run of both configurations, with the model bench,
 took 78.8 minutes of wall time in `taskset -c 0,1 bash .ci/run` on a
 clean clone of 5cf9ed4, and 149.5 CPU minutes (user and system time of
 the whole command), before codes_schematic was added (design notes,
-sections 9 and 10.6).
+sections 9 and 10.6). On a fresh clone of 18d800f, with codes_schematic
+and the two ringing runs of suppression_low_hot, the same command took
+2 h 58 min and 341 CPU minutes, another CI run of the same size sharing
+the machine on two other cores for its first 113 minutes; the budget of
+160 CPU minutes (architecture, section 4) is not met and stands in
+`signoff/pending` as budget_signoff_cpu.
 
 The detector's next revision, with two line pairs launched by CLK and a
 quarter-delayed CLK, clean starved ramps and four arbiters writing one
